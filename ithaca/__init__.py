@@ -1,0 +1,1 @@
+"""Ithaca ECL cell library for IHP SG13G2, build and check drivers."""

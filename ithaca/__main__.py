@@ -1,0 +1,5 @@
+import sys
+
+from ithaca.cli import main
+
+sys.exit(main())

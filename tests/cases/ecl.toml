@@ -1,0 +1,2 @@
+include = "signoff/ecl.limits.toml"
+name = "ecl"

@@ -1,0 +1,1 @@
+raise "macro failed on purpose"

@@ -1,0 +1,1 @@
+puts "no layout from this macro"

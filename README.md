@@ -1,0 +1,47 @@
+# Ithaca
+
+Ithaca is a library of series-gated emitter-coupled logic (ECL) cells for the IHP SG13G2 BiCMOS process. The cells are built from the kit's npn13G2 HBT, rsil resistor and ptap1 substrate tap. Its first purpose is a port of the Toronto static 2:1 divider (Laskin et al., "Low-Power, Low-Phase Noise SiGe HBT Static Frequency Divider Topologies up to 100 GHz") with and without clock followers. Around it we build a small carry family (XOR, majority, full adder) and the bias, buffer and divider cells that a real block needs.
+
+Every cell is a row cell on one site (ecl_site, 0.48 um x 30.24 um), so cells abut and OpenROAD can place and route them. Each cell has a KLayout Ruby macro that draws it, a hand-written SPICE schematic for LVS, a Verilog model, a LEF abstract, Liberty and a datasheet.
+
+## Status
+
+The first central cell, ecl_latch_noef, and the row template are drawn. Every row of the specification that is not met yet, and every cell not drawn yet, is listed in `signoff/pending` with its reason.
+
+## Tools
+
+The machine needs KLayout, ngspice, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), Python 3.11 or newer with pytest, and the `signoff` command. `signoff` is the project's sign-off, and the last line it prints decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+
+## Use
+
+Build the cells and sign them off:
+
+    make signoff
+
+Run the tests, rebuild the cells and sign off (this is what CI runs):
+
+    make test
+
+The second command runs the unit tests, rebuilds every finished cell from its macro, and ends in `signoff run signoff/ecl.toml`.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `python3 -m ithaca build CELL ...` | runs each cell's Ruby macro and writes build/gds/CELL.gds and lef/CELL.lef |
+| `python3 -m ithaca check --drc --lvs` | runs `signoff run signoff/ecl.toml --only drc,lvs` and passes its verdict through |
+| `python3 -m ithaca headroom CELL` | writes the headroom table of a cell's datasheet from the DC bench runs of the last signoff run |
+
+`sim`, `sof`, `sens` and `lib` are not built yet.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| cells/template.rb | the row template used by every cell macro |
+| cells/NAME/ | the cell's Ruby macro, schematic and Verilog model |
+| lef/ | LEF abstracts, generated from the GDS by ithaca/lef.py |
+| benches/ | ngspice decks that signoff runs for the specification rows |
+| signoff/ | the signoff configuration, the locked specification and the pending list |
+| doc/ | template, design review, CI budget and cell datasheets |
+| tests/ | unit tests, their inputs (tests/cases) and the fault patches (tests/faults) |

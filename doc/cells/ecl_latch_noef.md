@@ -1,0 +1,48 @@
+# ecl_latch_noef
+
+A series-gated ECL D latch, transparent while CLK is high. It is the latch of the Toronto static divider without clock followers (Laskin et al., "Low-Power, Low-Phase Noise SiGe HBT Static Frequency Divider Topologies up to 100 GHz", section I.B), ported to the npn13G2. The data pair steers the tail current while the clock is high, and the cross-coupled hold pair keeps the state while it is low.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| D, DN | input | T | data, differential |
+| CLK, CLKN | input | M | clock, transparent while CLK is high |
+| Q, QN | output | T | data out, differential |
+| VB | input | bias | tail bias rail, driven by bias_tail |
+| VCC | supply | | 4.0 V nominal |
+| VEE | ground | | 0 V, substrate |
+
+Level T swings from VCC to VCC - 0.30 V, and level M sits one Vbe lower, as an ecl_ef_buf gives it.
+
+## Circuit
+
+| Device | Value | Nets (C B E or ends) |
+|---|---|---|
+| XRL1, XRL2 | rsil, w = 1 um, l = 20.2 um (150 ohm) | VCC to Q, VCC to QN |
+| XQD1, XQD2 | npn13G2, Nx = 1 | data pair, QN/Q D/DN ED |
+| XQH1, XQH2 | npn13G2, Nx = 1 | hold pair, QN/Q Q/QN EH |
+| XQC1, XQC2 | npn13G2, Nx = 1 | clock pair, ED/EH CLK/CLKN CT |
+| XRC | rsil, w = 1 um, l = 56 um (400 ohm) | CT to TC |
+| XQT | npn13G2, Nx = 1 | tail, TC VB TE |
+| XRE | rsil, w = 1 um, l = 16.8 um (125 ohm) | TE to VEE |
+
+The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). XRC drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
+
+## Headroom
+
+The DC bench benches/ecl_latch_noef_dc.sp clocks the latch into four states and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. The on device of a level is the one that carries the current. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased.
+
+<!-- headroom table: generated, do not edit -->
+Corner typ, greatest Vce / least Vcb in V:
+
+| Level | Device | -40 C, 3.8 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4.2 V |
+|---|---|---|---|---|---|---|---|
+| data and hold pairs | on | 0.70 / -0.29 | 0.70 / -0.30 | 0.63 / -0.29 | 0.63 / -0.30 | 0.54 / -0.30 | 0.53 / -0.30 |
+| data and hold pairs | off | 0.99 / -0.29 | 1.00 / -0.30 | 0.93 / -0.29 | 0.93 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 |
+| clock pair | on | 0.96 / -0.03 | 0.96 / -0.03 | 0.91 / -0.01 | 0.91 / -0.02 | 0.84 / 0.01 | 0.84 / 0.01 |
+| clock pair | off | 1.26 / 0.56 | 1.26 / 0.56 | 1.21 / 0.58 | 1.21 / 0.58 | 1.14 / 0.60 | 1.14 / 0.60 |
+| tail | on | 0.82 / -0.17 | 1.19 / 0.21 | 0.92 / -0.00 | 1.30 / 0.38 | 1.08 / 0.25 | 1.46 / 0.64 |
+
+The states measured are track1 (CLK high, D high (Q high)); track0 (CLK high, D low (Q low)); hold1d1 (CLK low, D high, Q held high); hold1d0 (CLK low, D low, Q held high). Devices carrying under 10 uA count as off. Made by `python -m ithaca headroom ecl_latch_noef` from the ecl_latch_noef_dc runs in /tmp/benchdev/build/signoff/ecl.sim.ecl_latch_noef_dc.
+<!-- end of headroom table -->
