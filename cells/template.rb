@@ -1,0 +1,251 @@
+# encoding: UTF-8
+# Row template of the Ithaca ECL cells and the helpers that every cell macro draws with.
+
+require "fileutils"
+
+module Ithaca
+  SITE_WIDTH = 0.48
+  ROW_HEIGHT = 30.24
+  RAIL_WIDTH = 2.0
+  VB_Y = 15.12
+  VB_WIDTH = 0.6
+  PIN_WIDTH = 0.26
+  PIN_LENGTH = 1.0
+  TIE_WIDTH = 0.78
+  LIBRARY = "SG13_dev"
+
+  # The top tie is held low enough that its Metal1 keeps M1.e from the VCC rail.
+  TOP_TIE_Y = 28.2
+
+  GRID = 0.005
+
+  VIA = 0.19
+  VIA_ENCLOSURE = 0.05
+
+  # Rail ends: two columns of cuts, rows at 0.48 so that the cuts of two abutted cells keep V1.b1
+  RAIL_PAD = 0.8
+  RAIL_CUT_COLUMNS = [0.15, 0.56]
+  RAIL_CUT_ROWS = [-0.72, -0.24, 0.24, 0.72]
+
+  LAYERS = {
+    "Metal1" => [8, 0], "Metal1.pin" => [8, 2], "Metal1.text" => [8, 25],
+    "Via1" => [19, 0],
+    "Metal2" => [10, 0], "Metal2.pin" => [10, 2], "Metal2.text" => [10, 25],
+    "Via2" => [29, 0],
+    "Metal3" => [30, 0], "Metal3.pin" => [30, 2], "Metal3.text" => [30, 25],
+    "TEXT" => [63, 0],
+    "prBoundary" => [189, 4]
+  }
+
+  # A placed PCell and its terminals in the cell's own um
+  class Device
+    attr_reader :name, :instance, :terminals
+
+    def initialize(name, instance, terminals)
+      @name = name
+      @instance = instance
+      @terminals = terminals
+    end
+
+    def [](terminal)
+      @terminals[terminal] or raise "#{@name} has no terminal #{terminal} (it has #{@terminals.keys.join(', ')})"
+    end
+  end
+
+  class Row
+    attr_reader :layout, :top, :width, :height, :devices
+
+    def initialize(name, sites)
+      @layout = RBA::Layout.new
+      @layout.dbu = 0.001
+      @layout.technology_name = "sg13g2"
+      @top = @layout.create_cell(name)
+      @width = (sites * SITE_WIDTH).round(3)
+      @height = ROW_HEIGHT
+      @devices = {}
+      draw_frame
+    end
+
+    # Every edge lands on the 5 nm manufacturing grid
+    def nm(microns)
+      step = (GRID / @layout.dbu).round
+      (microns / GRID).round * step
+    end
+
+    def snap(microns)
+      ((microns / GRID).round * GRID).round(3)
+    end
+
+    def layer(name)
+      number, datatype = LAYERS.fetch(name) { raise "unknown layer #{name}" }
+      @layout.layer(number, datatype)
+    end
+
+    def rect(layer_name, left, bottom, right, top)
+      left, right = [left, right].minmax
+      bottom, top = [bottom, top].minmax
+      @top.shapes(layer(layer_name)).insert(RBA::Box.new(nm(left), nm(bottom), nm(right), nm(top)))
+    end
+
+    # A straight wire along the line from (x1, y1) to (x2, y2), which must be level or upright
+    def wire(layer_name, x1, y1, x2, y2, width)
+      raise "wire (#{x1}, #{y1}) to (#{x2}, #{y2}) is slanted" unless x1 == x2 || y1 == y2
+      x1, y1, x2, y2 = [x1, y1, x2, y2].map { |value| snap(value) }
+      half = width / 2.0
+      if y1 == y2
+        rect(layer_name, x1, y1 - half, x2, y1 + half)
+      else
+        rect(layer_name, x1 - half, y1, x1 + half, y2)
+      end
+    end
+
+    def cut(layer_name, x, y)
+      x, y = snap(x), snap(y)
+      half = VIA / 2.0
+      rect(layer_name, x - half, y - half, x + half, y + half)
+    end
+
+    # Via1 with a landing square on Metal1 and Metal2. A pin track encloses its cut by itself,
+    # so a via on it leaves out the Metal2 square and the pin stays one clean rectangle.
+    def via1(x, y, metal2: true)
+      cut("Via1", x, y)
+      pad("Metal1", x, y)
+      pad("Metal2", x, y) if metal2
+    end
+
+    def via2(x, y)
+      cut("Via2", x, y)
+      pad("Metal2", x, y)
+      pad("Metal3", x, y)
+    end
+
+    def pad(layer_name, x, y)
+      x, y = snap(x), snap(y)
+      half = VIA / 2.0 + VIA_ENCLOSURE
+      rect(layer_name, x - half, y - half, x + half, y + half)
+    end
+
+    def label(net, layer_name, x, y)
+      @top.shapes(layer("#{layer_name}.text")).insert(RBA::Text.new(net, RBA::Trans.new(nm(x), nm(y))))
+    end
+
+    # A port: metal, the same shape on the pin purpose, and a text at its middle
+    def pin(net, layer_name, left, bottom, right, top)
+      rect(layer_name, left, bottom, right, top)
+      rect("#{layer_name}.pin", left, bottom, right, top)
+      label(net, layer_name, (left + right) / 2.0, (bottom + top) / 2.0)
+    end
+
+    # An upright signal pin on Metal2, centred on a routing track
+    def signal_pin(net, x, bottom, top)
+      track = (x / SITE_WIDTH).round(6)
+      raise "pin #{net} at x = #{x} is off the #{SITE_WIDTH} um grid" unless (track - track.round).abs < 1e-6
+      raise "pin #{net} is #{(top - bottom).round(3)} um long, under #{PIN_LENGTH} um" if top - bottom < PIN_LENGTH - 1e-9
+      pin(net, "Metal2", x - PIN_WIDTH / 2.0, bottom, x + PIN_WIDTH / 2.0, top)
+    end
+
+    # Place a kit PCell at (x, y) um; mirror flips it about its own x axis
+    def device(name, pcell, params, x, y, mirror: false)
+      raise "device #{name} is placed twice" if @devices[name]
+      master = @layout.create_cell(pcell, LIBRARY, params)
+      raise "#{LIBRARY} has no PCell #{pcell}, so #{name} can't be made" unless master
+      raise "the #{pcell} PCell for #{name} came out empty (#{params})" if master.bbox.empty?
+      trans = RBA::Trans.new(mirror ? RBA::Trans::M0 : RBA::Trans::R0, nm(x), nm(y))
+      instance = @top.insert(RBA::CellInstArray.new(master.cell_index, trans))
+      @devices[name] = Device.new(name, instance, terminals_of(master, trans))
+    end
+
+    def write(path)
+      raise "no output given: run with -rd out=PATH" if path.nil? || path.empty?
+      File.delete(path) if File.exist?(path)
+      FileUtils.mkdir_p(File.dirname(path))
+      @layout.write(path)
+      raise "#{path} was not written" unless File.exist?(path) && File.size(path) > 0
+      check = RBA::Layout.new
+      check.read(path)
+      raise "#{path} holds no cell #{@top.name}" unless check.cell(@top.name)
+      path
+    end
+
+    private
+
+    # Terminals are the PCell's pin shapes, named by the kit's text over each (C, B, E);
+    # a resistor's two ends have no text and are named low and high
+    def terminals_of(master, trans)
+      texts = []
+      found = master.begin_shapes_rec(layer("TEXT"))
+      until found.at_end?
+        shape = found.shape
+        texts << [shape.text_string, found.trans * shape.text_pos] if shape.is_text?
+        found.next
+      end
+      pins = []
+      ["Metal1.pin", "Metal2.pin"].each do |pin_layer|
+        RBA::Region.new(master.begin_shapes_rec(layer(pin_layer))).each_merged do |polygon|
+          pins << [pin_layer.sub(".pin", ""), polygon.bbox]
+        end
+      end
+      named = {}
+      unnamed = []
+      pins.each do |metal, box|
+        text = texts.find { |string, point| string.size == 1 && box.contains?(point) }
+        placed = (trans * box).to_dtype(@layout.dbu)
+        text ? named[text[0]] = placed : unnamed << placed
+      end
+      unnamed.sort_by { |box| [box.center.y, box.center.x] }.each_with_index do |box, index|
+        named[%w[low high][index] || "end#{index}"] = box
+      end
+      named
+    end
+
+    def draw_frame
+      rect("prBoundary", 0, 0, @width, @height)
+      draw_rail("VEE", 0.0)
+      draw_rail("VCC", @height)
+
+      # bias rail
+      half = VB_WIDTH / 2.0
+      pin("VB", "Metal3", 0, VB_Y - half, @width, VB_Y + half)
+
+      draw_ring
+    end
+
+    # Metal1 and Metal3 centred on the edge, tied by Via1/Via2 arrays at both ends
+    def draw_rail(net, y)
+      half = RAIL_WIDTH / 2.0
+      pin(net, "Metal1", 0, y - half, @width, y + half)
+      pin(net, "Metal3", 0, y - half, @width, y + half)
+      [[0.0, 1], [@width, -1]].each do |edge, inward|
+        rect("Metal2", edge, y - half, edge + inward * RAIL_PAD, y + half)
+        RAIL_CUT_COLUMNS.each do |offset|
+          x = edge + inward * (offset + VIA / 2.0)
+          RAIL_CUT_ROWS.each do |rise|
+            cut("Via1", x, y + rise)
+            cut("Via2", x, y + rise)
+          end
+        end
+      end
+    end
+
+    # ptap1 ring along the boundary, contacted all round (LU.d1) and tied to VEE by the bottom rail
+    def draw_ring
+      side = (TOP_TIE_Y - TIE_WIDTH).round(3)
+      ties = [
+        ["tie_bottom", @width, TIE_WIDTH, 0, 0],
+        ["tie_top", @width, TIE_WIDTH, 0, TOP_TIE_Y],
+        ["tie_left", TIE_WIDTH, side, 0, TIE_WIDTH],
+        ["tie_right", TIE_WIDTH, side, @width - TIE_WIDTH, TIE_WIDTH]
+      ]
+      ties.each do |name, width, length, x, y|
+        device(name, "ptap1", { "w" => "#{width}u", "l" => "#{length}u" }, x, y)
+      end
+
+      # join the side ties' Metal1 to the top tie's
+      [@devices["tie_left"], @devices["tie_right"]].each do |tie|
+        metal = tie["low"]
+        top_metal = @devices["tie_top"]["low"]
+        rect("Metal1", metal.left, metal.top - 0.1, metal.right, top_metal.bottom + 0.1)
+      end
+    end
+  end
+end

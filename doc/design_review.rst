@@ -1,0 +1,102 @@
+Design review
+=============
+
+The library plan was read by three reviewers who had only the requirements and the plan, one in normal operation, one at the limits and one against the power, current and CI budgets. A second reading of the plan and the specification followed, with four cases. This page keeps each finding, the fix, and the row, test or run that covers it. A finding whose part is not built yet names the pending row that holds it.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - rsil loads move by 0.79 to 1.49 over temperature and corner, so a fixed tail current and a fixed swing can't both hold.
+     - high
+     - The swing is held and the tail current follows 1/rsil. The tail row spans 1.3 to 2.7 mA, with 1.9 to 2.1 mA at the typical corner.
+     - ``ecl_latch_noef_swing`` at -40, 27 and 125 C at both corners, met on the extracted latch with the VB stand-in. The joined check with the real bias waits for bias_tail (pending ``ithaca:bench:vb_stand_in``).
+   * - 2
+     - The off clock device of the EF latch sees about 2 Vbe + 0.3 V, over BVCEO.
+     - high
+     - One rsil above both loads drops the common mode by about 0.8 V (level S), and current sources get a collector rsil.
+     - ecl_latch_ef is not built yet (pending ``ecl:spec:ecl_latch_ef_*``). The probe of the second review (case 2 below) gives 1.50 V at most.
+   * - 3
+     - bias_tail had no topology that works over temperature and supply.
+     - medium
+     - A bandgap-type reference with start-up, a replica at the tail's density and a beta-helper follower.
+     - bias_tail is not built yet (pending ``ecl:spec:bias_tail_*``).
+   * - 4
+     - A latch started at its balanced point reports no swing.
+     - medium
+     - DC benches set and name the state.
+     - ``benches/ecl_latch_noef_dc.sp`` clocks the latch into four named states and stops with an error if a hold state loses Q. A ``.nodeset`` alone was found not to hold the state at 125 C, because the kit's npn13G2 sends every operating point there through gmin stepping, which drops it. The deck forces the state by ``.ic`` in the operating point that starts a 1 ns transient and reads the figures at its end. The divider's kick case waits for the dividers.
+   * - 5
+     - The output buffer's 0.25 V row was ambiguous, single-ended or differential.
+     - medium
+     - Single-ended swing of each output into 50 ohm to VCC, with a 50 ohm rsil back-termination.
+     - ecl_outbuf is not built yet (pending ``ecl:spec:ecl_outbuf_*``).
+   * - 6
+     - The first stage plan needed 48 to 165 minutes on two cores.
+     - high
+     - A 45 minute stage table, one transient per slew and load point, short mismatch runs, and only the 20 GHz sensitivity point in CI.
+     - The first line of the stage table in the CI budget document, and the stage times that ``.ci/run`` prints (pending ``ithaca:budget:ci_time``).
+   * - 7
+     - The rails were rated above what Metal1 carries at 125 C.
+     - medium
+     - The Metal1 and Metal3 pair is rated about 4 mA at 125 C, and strap pitch follows from the datasheet currents.
+     - The routed block's rail current check (pending ``ithaca:check:rail_current``).
+   * - 8
+     - An emitter follower falls at I/C, so a weak follower eats the skew budget.
+     - medium
+     - Follower current at least 0.15 V x C_L / 4.5 ps, and a stated bench load.
+     - The ``*_skew`` rows and the follower fall-time test, with the EF latch.
+   * - 9
+     - A transient adds no device noise, so the added jitter reads as zero.
+     - medium
+     - The jitter bench places trnoise sources for shot and base-resistance noise and checks one figure by hand.
+     - The jitter bench is not built yet (pending ``ithaca:study:jitter``).
+   * - 10
+     - The EF latch tail saturated at 3.42 V and -40 C.
+     - high
+     - VCC is 4.0 V with a 5% range, and the common-mode drop is 0.8 V.
+     - ``ecl_latch_noef_vce`` and ``ecl_latch_noef_ib`` at 3.8 and 4.2 V and every temperature. The latch's tail collector rsil is 400 ohm, which keeps the tail between 0.78 V and 1.46 V of Vce over both corners, -40 to 125 C and 3.8 to 4.2 V (schematic runs of the DC bench). The EF rows wait for ecl_latch_ef.
+   * - 11
+     - A V_RE made from a difference of Vbe values alone is proportional to absolute temperature.
+     - high
+     - V_RE is a fraction of a bandgap voltage.
+     - bias_tail is not built yet (pending ``ecl:spec:bias_tail_*``).
+
+Second review
+-------------
+
+Each case was run as the shortest simulation that shows it, with the kit's models in ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 22 44
+
+   * - Case
+     - Claim
+     - Outcome
+     - Run and result
+   * - 1
+     - With rsil loads, a held VB - Vbe can't meet the old 1.7 to 2.3 mA tail row and the swing rows together, and separate benches with ideal VB would hide it until cells and bias_tail are joined.
+     - held for the old rows, already handled
+     - The specification already holds the swing and spans 1.3 to 2.7 mA. The schematic DC bench with the stand-in gave swings of 0.292 to 0.301 V and tail currents of 1.36 to 2.56 mA over both corners, -40 to 125 C and both supply ends. The joined run on bias_tail is pending as ``ithaca:bench:vb_stand_in``.
+   * - 2
+     - The EF latch's off clock device stays above 1.6 V whatever the follower current, because its collector floats to the idle pair's emitter.
+     - held for the old plan, already handled
+     - ``benches/probes/review_ef_off_clock.sp`` gave 2.18 V at -40 C and 4.2 V without a common-mode drop. With one rsil of about 400 ohm above the loads (0.75 V drop) it gave 1.19 to 1.50 V over both corners, -40 to 125 C and both supply ends, the greatest at wcs and -40 C. The cell is pending as ``ecl:spec:ecl_latch_ef_*``, whose reason carries the rule.
+   * - 3
+     - ngspice adds no device noise in a transient, so a jitter bench on a noisy clock alone reports no added jitter.
+     - held, not built yet
+     - ``benches/probes/review_tran_noise.sp`` biases an npn13G2 stage for 200 ps and finds a collector spread of exactly 0 V. The jitter bench must place trnoise sources for each switching and tail device and check their level against a ``.noise`` run at one bias point (pending ``ithaca:study:jitter``).
+   * - 4
+     - The output buffer's 50 ohm load was undefined, so a DC row could pass at half swing.
+     - already handled, not built yet
+     - The specification row names 50 ohm to VCC on each output. The DC and transient benches of ecl_outbuf must both carry those loads beside the cell's own back-termination (pending ``ecl:spec:ecl_outbuf_*``, whose reason carries the rule).

@@ -1,0 +1,123 @@
+Row template
+============
+
+Every Ithaca cell stands on one site, ``ecl_site``, and is a whole number of sites wide. A site is one Metal2 track wide and 72 Metal1 tracks tall, and the rows of a block are flipped about X in turn, so a cell shares its VCC rail with the row above and its VEE rail with the row below. The template is drawn by ``cells/template.rb``, which every cell macro loads, and the LEF abstracts are written from the finished GDS by ``ithaca/lef.py``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 22 58
+
+   * - Item
+     - Layer
+     - Size and place
+   * - Site
+     - ``ecl_site``
+     - 0.48 by 30.24 um, SYMMETRY X Y
+   * - Boundary
+     - prBoundary (189/4)
+     - the cell's outline, as in the kit's standard cells
+   * - VCC rail
+     - Metal1 and Metal3
+     - 2.0 um wide, centred on the top edge
+   * - VEE rail
+     - Metal1 and Metal3
+     - 2.0 um wide, centred on the bottom edge
+   * - Rail ties
+     - Metal2, Via1, Via2
+     - at both ends of each rail, a pad 0.8 um wide with 2 by 4 cuts of each via
+   * - VB rail
+     - Metal3
+     - 0.6 um wide, centred at y = 15.12 um, across the whole cell
+   * - Signal pins
+     - Metal2
+     - 0.26 um wide, at least 1.0 um long, centred on x = n times 0.48 um
+   * - Substrate ring
+     - ptap1
+     - 0.78 um wide inside the boundary, the top tie at y = 28.2 um
+
+Height
+------
+
+The height was set by ecl_latch_noef, the tallest of the central cells. Its seven npn13G2 stand in four rows, and each device is 6.7 by 7.1 um with its own substrate ring. Neighbouring rings may share a strip (npnG2.f in the SG13G2 Open Source Layout Rules, Rev. 0.4, section 6.1), so the four rows take 25.3 um. Between the bottom and top ties, with the 0.21 um Activ space to each, there are 27.0 um, which leaves the latch about 1.7 um to spare. The 20.2 um load rsil stands upright beside the rows, its VCC end just under the top tie. We therefore kept 30.24 um as planned.
+
+Rails
+-----
+
+Each rail reaches as far outside the boundary as inside, once on Metal1 and once on Metal3, so a flipped neighbour's rail lies exactly on ours. The two layers are tied at both ends of every cell, which puts a tie at every cell boundary of a row. A tie is a Metal2 pad at the cell's end with two columns of four Via1 cuts and four Via2 cuts on it. The pad reaches the end of the cell, so it merges with the neighbour's pad.
+
+The cuts keep 0.15 um from the cell's end, so two abutted cells leave 0.30 um between their cuts. The rows of cuts are 0.48 um apart, which meets V1.b1 even where two abutted arrays read as one array of four columns (section 5.19). The array is symmetric about the edge, so a flipped row's cuts fall on ours. Eight cuts carry 3.2 mA at the kit's rating of 0.4 mA a cut, more than the few mA that a rail hands between Metal1 and Metal3 at one tie.
+
+A cell takes its supply from the rail's Metal1, or on Metal2 across the top tie when it needs VCC inside the ring (the latch's loads are fed that way).
+
+Bias rail
+---------
+
+VB is a Metal3 rail across the whole cell. Abutted cells join it, and signoff takes VB, like VCC and VEE, as a port whose labelled pieces the row joins. A cell reaches it from Metal2 with a Via2 under the rail. The rail is an input of each cell, driven by bias_tail.
+
+Pins
+----
+
+A signal pin is an upright Metal2 rectangle on a routing track, with the same rectangle on Metal2.pin (10/2) and a Metal2 text (10/25) at its middle in the top cell. The true and complement pins of a differential pair sit on tracks mirrored about the pair's centre line, with the same shape and the same y range. In ecl_latch_noef, for example, D and DN are at x = 8.64 and 15.36 um, both from y = 1.75 to 2.85 um, and the cell's centre line is at 12.0 um.
+
+A via onto a pin's track leaves out its Metal2 landing square, because the track already encloses the cut. The pin then stays one clean rectangle, and the LEF needs no slivers of obstruction along it.
+
+VCC and VEE are labelled on their Metal1 and Metal3 rails, and VB on its Metal3 rail, each with a pin shape under the text.
+
+Substrate ring
+--------------
+
+Four ptap1 PCells ring the cell just inside the boundary. The bottom tie lies under the VEE rail, whose Metal1 ties it to VEE, and the side and top ties carry their own contacts and Metal1, joined to the bottom tie at the corners. An uncontacted strip would break LU.d1, which keeps every part of a substrate tie within 6 um of a contact (section 7.2), so the ring is contacted all round.
+
+The top tie is held below the VCC rail, so its Metal1 stays 0.35 um from the rail (M1.e, section 5.16). Anything inside that needs VCC crosses the top tie on Metal2.
+
+Inside the ring, an rsil's poly keeps 1.3 um from the boundary, which is the 0.49 um that its 0.18 um of EXTBlock needs from the ring's pSD (EXTB.c, section 5.12).
+
+Rows and abutment
+-----------------
+
+Every shape that reaches a side of the cell is the same in every cell: the rails with their ties, the VB rail and the side ties. Side by side, in either orientation, the side ties merge into one strip 1.56 um wide and the rail pads into one 1.6 um wide. Across a shared rail, the bottom ties of two rows merge under VEE, while the top ties of two rows stay 2.5 um apart under VCC. Nothing else may touch a side, and signoff's abutment check lays every pair of cells in every flip to confirm it.
+
+Drawing a cell
+--------------
+
+A cell macro loads the template by a path relative to its own file, builds a ``Row`` and places the kit's PCells on it. The macro is run from the project root:
+
+.. code-block:: sh
+
+   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
+       klayout -zz -rd out=build/gds/ecl_latch_noef.gds -r cells/ecl_latch_noef/ecl_latch_noef.rb
+
+.. code-block:: ruby
+
+   load File.join(File.dirname(File.expand_path(__FILE__)), "..", "template.rb")
+
+   row = Ithaca::Row.new("my_cell", 50)             # 24.0 um wide, frame drawn
+   q = row.device("XQ1", "npn13G2", { "Nx" => 1 }, 9.1, 4.6)
+   via_y = q["B"].bottom - 0.64
+   row.wire("Metal1", 8.64, via_y - 0.2, 8.64, q["B"].bottom, 0.3)
+   row.via1(8.64, via_y, metal2: false)
+   row.signal_pin("A", 8.64, via_y - 0.95, via_y + 0.15)
+   row.write($out)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Helper
+     - What it draws
+   * - ``Row.new(name, sites)``
+     - the boundary, both rails with their ties, the VB rail and the ring
+   * - ``device(name, pcell, params, x, y, mirror:)``
+     - a PCell of SG13_dev, with its terminals by name (C, B and E of an npn13G2, low and high of an rsil)
+   * - ``rect``, ``wire``
+     - plain shapes in um, snapped to the 5 nm grid
+   * - ``via1``, ``via2``
+     - a cut with its landing squares
+   * - ``signal_pin``, ``pin``
+     - a port's metal, pin shape and text
+   * - ``write(path)``
+     - the GDS, read back to confirm it holds the cell
+
+The macro raises, and KLayout exits with status 1, when a PCell can't be made or the GDS isn't written.
+
+The abstract is written from the GDS with ``python3 -m ithaca.lef build/gds/CELL.gds CELL lef/CELL.lef``. Each labelled pin shape becomes a PIN, and every other drawn metal becomes an OBS rectangle. A pin's direction and use come from a table in ``ithaca/lef.py``, so a cell with a new pin name needs a row there first.
