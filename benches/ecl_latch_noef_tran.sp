@@ -1,9 +1,9 @@
 ecl_latch_noef transient bench: clocked at 20 GHz, true-to-complement skew
 * VB comes from the same stand-in as the DC bench. The clock pins are driven
 * at level M through emitter followers. Each output is loaded by 10 fF of wire
-* and the input of an ecl_ef_buf stand-in (an npn13G2 follower sunk by 1.8 mA),
-* which is what a clock input of div2_noef presents to a latch output once
-* buffered. D toggles at half the clock rate, so Q toggles every clock cycle.
+* and the clock input of div2_noef, that is the clock-pair bases of its two
+* latches, drawn here as two npn13G2 pairs on 2 mA tails with their collectors
+* at VCC. D toggles at half the clock rate, so Q toggles every clock cycle.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -37,10 +37,12 @@ Xdut d dn clk clkn q qn vcc vee vb ecl_latch_noef
 * loads
 CWQ q vee 10f
 CWQN qn vee 10f
-XLQ vcc q lq vee npn13G2 Nx=1
-XLQN vcc qn lqn vee npn13G2 Nx=1
-ILQ lq vee 1.8m
-ILQN lqn vee 1.8m
+XLA1 vcc q la vee npn13G2 Nx=1
+XLA2 vcc qn la vee npn13G2 Nx=1
+ILA la vee 2m
+XLB1 vcc qn lb vee npn13G2 Nx=1
+XLB2 vcc q lb vee npn13G2 Nx=1
+ILB lb vee 2m
 
 .control
 tran 0.2p 400p

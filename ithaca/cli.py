@@ -5,7 +5,7 @@ import sys
 
 from ithaca.build import build
 from ithaca.check import check
-from ithaca.headroom import write_headroom
+from ithaca.headroom import DEFAULT_RUN, write_headroom
 from ithaca.project import Failure, find_root
 
 PENDING = ["sim", "sof", "sens", "lib"]
@@ -35,7 +35,7 @@ def make_parser():
 
     table = commands.add_parser("headroom", help="write a cell's headroom table into its datasheet")
     table.add_argument("cell", metavar="CELL")
-    table.add_argument("--run", default="build/signoff/ecl", metavar="DIR",
+    table.add_argument("--run", default=DEFAULT_RUN, metavar="DIR",
                        help="signoff run folder holding the DC bench runs (default build/signoff/ecl)")
 
     for name in PENDING:

@@ -113,6 +113,7 @@ def headroom(cell, run, source):
     return markdown(cell, collect(cell, run), source)
 
 
+DEFAULT_RUN = "build/signoff/ecl"
 BEGIN = "<!-- headroom table: generated, do not edit -->"
 END = "<!-- end of headroom table -->"
 
@@ -125,6 +126,8 @@ def write_headroom(root, cell, run):
     if text.count(BEGIN) != 1 or text.count(END) != 1:
         raise Failure(f"{sheet}: needs exactly one headroom block")
     source = f"the {cell}_dc runs in {run}"
+    if run == DEFAULT_RUN:
+        source += ", which `signoff run signoff/ecl.toml` makes on the extracted netlist"
     table = headroom(cell, root / run, source)
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)

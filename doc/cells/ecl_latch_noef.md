@@ -23,11 +23,11 @@ Level T swings from VCC to VCC - 0.30 V, and level M sits one Vbe lower, as an e
 | XQD1, XQD2 | npn13G2, Nx = 1 | data pair, QN/Q D/DN ED |
 | XQH1, XQH2 | npn13G2, Nx = 1 | hold pair, QN/Q Q/QN EH |
 | XQC1, XQC2 | npn13G2, Nx = 1 | clock pair, ED/EH CLK/CLKN CT |
-| XRC | rsil, w = 1 um, l = 56 um (400 ohm) | CT to TC |
+| XRC1, XRC2, XRC3 | rsil, w = 1 um, l = 18.6, 25.6 and 11.8 um in series (415 ohm) | CT to TC |
 | XQT | npn13G2, Nx = 1 | tail, TC VB TE |
 | XRE | rsil, w = 1 um, l = 16.8 um (125 ohm) | TE to VEE |
 
-The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). XRC drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
+The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). The tail collector rsil (XRC1 to XRC3, drawn in three pieces because 56 um does not fit the cell's height) drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
 
 ## Headroom
 
@@ -42,7 +42,24 @@ Corner typ, greatest Vce / least Vcb in V:
 | data and hold pairs | off | 0.99 / -0.29 | 1.00 / -0.30 | 0.93 / -0.29 | 0.93 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 |
 | clock pair | on | 0.96 / -0.03 | 0.96 / -0.03 | 0.91 / -0.01 | 0.91 / -0.02 | 0.84 / 0.01 | 0.84 / 0.01 |
 | clock pair | off | 1.26 / 0.56 | 1.26 / 0.56 | 1.21 / 0.58 | 1.21 / 0.58 | 1.14 / 0.60 | 1.14 / 0.60 |
-| tail | on | 0.82 / -0.17 | 1.19 / 0.21 | 0.92 / -0.00 | 1.30 / 0.38 | 1.08 / 0.25 | 1.46 / 0.64 |
+| tail | on | 0.79 / -0.20 | 1.16 / 0.17 | 0.89 / -0.04 | 1.27 / 0.35 | 1.05 / 0.22 | 1.43 / 0.61 |
 
-The states measured are track1 (CLK high, D high (Q high)); track0 (CLK high, D low (Q low)); hold1d1 (CLK low, D high, Q held high); hold1d0 (CLK low, D low, Q held high). Devices carrying under 10 uA count as off. Made by `python -m ithaca headroom ecl_latch_noef` from the ecl_latch_noef_dc runs in /tmp/benchdev/build/signoff/ecl.sim.ecl_latch_noef_dc.
+Corner slow, greatest Vce / least Vcb in V:
+
+| Level | Device | -40 C, 3.8 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4.2 V |
+|---|---|---|---|---|---|---|---|
+| data and hold pairs | on | 0.72 / -0.29 | 0.71 / -0.30 | 0.65 / -0.29 | 0.64 / -0.30 | 0.55 / -0.29 | 0.55 / -0.30 |
+| data and hold pairs | off | 1.01 / -0.29 | 1.01 / -0.30 | 0.94 / -0.29 | 0.94 / -0.30 | 0.84 / -0.29 | 0.84 / -0.30 |
+| clock pair | on | 0.98 / -0.02 | 0.98 / -0.03 | 0.93 / -0.00 | 0.93 / -0.00 | 0.86 / 0.02 | 0.86 / 0.02 |
+| clock pair | off | 1.28 / 0.57 | 1.28 / 0.57 | 1.23 / 0.59 | 1.23 / 0.59 | 1.16 / 0.62 | 1.16 / 0.61 |
+| tail | on | 0.75 / -0.25 | 1.13 / 0.13 | 0.86 / -0.08 | 1.24 / 0.31 | 1.02 / 0.18 | 1.40 / 0.57 |
+
+| State | Inputs and stored value |
+|---|---|
+| track1 | CLK and D high, so Q is high |
+| track0 | CLK high and D low, so Q is low |
+| hold1d1 | CLK low and D high, with Q held high |
+| hold1d0 | CLK and D low, with Q held high |
+
+Devices carrying under 10 uA count as off. Made by `python -m ithaca headroom ecl_latch_noef` from the ecl_latch_noef_dc runs in build/signoff/ecl, which `signoff run signoff/ecl.toml` makes on the extracted netlist.
 <!-- end of headroom table -->
