@@ -1,19 +1,26 @@
 # Ithaca ECL cell library
 
+SHELL := /bin/bash
 PYTHON ?= python3
 CELLS ?= ecl_latch_noef
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: cells signoff test unit
+# run a step and print its wall time
+timed = start=$$SECONDS; $(2); status=$$?; echo "== $(1) took $$((SECONDS - start)) s"; exit $$status
+
+.PHONY: cells views signoff test unit
 
 cells:
-	$(PYTHON) -m ithaca build -j 2 $(CELLS)
+	@$(call timed,cell build,$(PYTHON) -m ithaca build -j 2 $(CELLS))
+
+# rebuild and copy the LEF views into lef/ for a commit
+views:
+	$(PYTHON) -m ithaca build -j 2 --install $(CELLS)
 
 signoff: cells
-	signoff run signoff/ecl.toml
+	@$(call timed,signoff run,signoff run signoff/ecl.toml)
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	@$(call timed,unit tests,$(PYTHON) -m pytest -q tests)
 
-test: unit cells
-	signoff run signoff/ecl.toml
+test: unit signoff

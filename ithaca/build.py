@@ -70,17 +70,28 @@ def lef_writers():
     return module.write_lef, module.write_site_lef
 
 
-def install(root, cell, write_lef):
+def place_view(root, built, install_views):
+    """Copy a built LEF into lef/, where the committed views live."""
+    if not install_views:
+        return built
+    committed = root / "lef" / built.name
+    committed.parent.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(built, committed)
+    return committed
+
+
+def install(root, cell, write_lef, install_views):
     gds = root / "build" / "gds" / f"{cell}.gds"
-    lef = root / "lef" / f"{cell}.lef"
+    lef = root / "build" / "lef" / f"{cell}.lef"
     gds.parent.mkdir(parents=True, exist_ok=True)
     lef.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(root / "build" / "run" / f"build-{cell}" / f"{cell}.gds", gds)
     write_lef(str(gds), cell, str(lef))
+    lef = place_view(root, lef, install_views)
     print(f"ithaca: {cell}: {gds.relative_to(root)}, {lef.relative_to(root)}", file=sys.stderr)
 
 
-def build(root, names, jobs=1):
+def build(root, names, jobs=1, install_views=False):
     limits = read_limits(root)
     cells = select_cells(root, names, library_cells(limits))
     environment = dict(os.environ, KLAYOUT_PATH=str(klayout_path(limits)))
@@ -96,9 +107,10 @@ def build(root, names, jobs=1):
             if problem:
                 pool.shutdown(wait=True, cancel_futures=True)
                 raise Failure(problem)
-            install(root, cell, write_lef)
+            install(root, cell, write_lef, install_views)
 
-    site = root / "lef" / "ecl_site.lef"
+    site = root / "build" / "lef" / "ecl_site.lef"
     write_site_lef(str(site))
+    site = place_view(root, site, install_views)
     print(f"ithaca: {site.relative_to(root)}", file=sys.stderr)
     return 0

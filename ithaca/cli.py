@@ -28,6 +28,8 @@ def make_parser():
                           help="cells to build (default every cell that has a macro)")
     building.add_argument("-j", "--jobs", type=positive, default=1, metavar="N",
                           help="cells to build at once (default 1)")
+    building.add_argument("--install", action="store_true",
+                          help="also copy the LEF views into lef/, to be committed")
 
     checking = commands.add_parser("check", help="run signoff layout checks")
     checking.add_argument("--drc", action="store_true", help="design rule check")
@@ -66,7 +68,7 @@ def run(args):
         return check(find_root(args.root), args.groups)
     if args.command == "headroom":
         return write_headroom(find_root(args.root), args.cell, args.run)
-    return build(find_root(args.root), args.cells, args.jobs)
+    return build(find_root(args.root), args.cells, args.jobs, args.install)
 
 
 def main(argv=None):

@@ -68,17 +68,27 @@ def test_build_two_cells_in_parallel(project, lef_calls, capsys):
         gds = project / "build" / "gds" / f"{cell}.gds"
         assert gds.stat().st_size > 0
         assert gds.read_bytes() == (project / "build" / "run" / f"build-{cell}" / f"{cell}.gds").read_bytes()
-        assert (project / "lef" / f"{cell}.lef").read_text().startswith(f"MACRO {cell}")
-    assert (project / "lef" / "ecl_site.lef").is_file()
+        assert (project / "build" / "lef" / f"{cell}.lef").read_text().startswith(f"MACRO {cell}")
+    assert (project / "build" / "lef" / "ecl_site.lef").is_file()
+    assert not (project / "lef").exists()
     assert not stale.exists()
 
+    built = project / "build"
     assert lef_calls == [
-        (str(project / "build" / "gds" / "tiny.gds"), "tiny", str(project / "lef" / "tiny.lef")),
-        (str(project / "build" / "gds" / "small.gds"), "small", str(project / "lef" / "small.lef")),
-        (str(project / "lef" / "ecl_site.lef"),),
+        (str(built / "gds" / "tiny.gds"), "tiny", str(built / "lef" / "tiny.lef")),
+        (str(built / "gds" / "small.gds"), "small", str(built / "lef" / "small.lef")),
+        (str(built / "lef" / "ecl_site.lef"),),
     ]
     lines = capsys.readouterr().err.splitlines()
-    assert [line.split(":")[1].strip() for line in lines] == ["tiny", "small", "lef/ecl_site.lef"]
+    assert [line.split(":")[1].strip() for line in lines] == ["tiny", "small", "build/lef/ecl_site.lef"]
+
+
+def test_install_copies_views_into_lef(project, lef_calls, capsys):
+    assert build(project, "--install", "tiny") == 0
+    for name in ("tiny.lef", "ecl_site.lef"):
+        assert (project / "lef" / name).read_bytes() == (project / "build" / "lef" / name).read_bytes()
+    lines = capsys.readouterr().err.splitlines()
+    assert [line.split(":")[-1].strip() for line in lines] == ["build/gds/tiny.gds, lef/tiny.lef", "lef/ecl_site.lef"]
 
 
 def test_root_from_environment(project, lef_calls, monkeypatch, capsys):

@@ -22,13 +22,13 @@ Run the tests, rebuild the cells and sign off (this is what CI runs):
 
     make test
 
-The second command runs the unit tests, rebuilds every finished cell from its macro, and ends in `signoff run signoff/ecl.toml`.
+The second command runs the unit tests, rebuilds every finished cell from its macro, and ends in `signoff run signoff/ecl.toml`. The LEF views in lef/ are committed, and signoff's rebuilt check compares them with the ones just built. After a change to a cell, `make views` rebuilds them into lef/ for the commit.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `python3 -m ithaca build CELL ...` | runs each cell's Ruby macro and writes build/gds/CELL.gds and lef/CELL.lef |
+| `python3 -m ithaca build CELL ...` | runs each cell's Ruby macro and writes build/gds/CELL.gds and build/lef/CELL.lef, and with `--install` copies the LEF into lef/ |
 | `python3 -m ithaca check --drc --lvs` | runs `signoff run signoff/ecl.toml --only drc,lvs` and passes its verdict through |
 | `python3 -m ithaca headroom CELL` | writes the headroom table of a cell's datasheet from the DC bench runs of the last signoff run |
 
