@@ -55,12 +55,10 @@ meas tran qnfall when v(qn)=mid fall=1 td=$&start
 meas tran qfall when v(q)=mid fall=1 td=$&qrise
 let start = qfall - 12.5p
 meas tran qnrise when v(qn)=mid rise=1 td=$&start
-let skew_rise = abs(qrise - qnfall) * 1e12
-let skew_fall = abs(qfall - qnrise) * 1e12
-let skew = skew_rise
-if skew_fall gt skew_rise
-  let skew = skew_fall
-end
+let edges = vector(2)
+let edges[0] = abs(qrise - qnfall) * 1e12
+let edges[1] = abs(qfall - qnrise) * 1e12
+let skew = vecmax(edges)
 echo "skew_ps = $&skew"
 .endc
 

@@ -29,6 +29,22 @@ Level T swings from VCC to VCC - 0.30 V, and level M sits one Vbe lower, as an e
 
 The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). The tail collector rsil (XRC1 to XRC3, drawn in three pieces because 56 um does not fit the cell's height) drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
 
+## Measured
+
+The figures below come from `signoff run signoff/ecl.toml` on the extracted latch (Magic's wiring capacitance, 50.8 fF in all), with VB from the stand-in that the benches describe. The supply current is the tail current, because the latch has no follower.
+
+| Figure | typ | slow | Limit |
+|---|---|---|---|
+| Swing at -40, 27, 125 C (V) | 0.295, 0.297, 0.298 | 0.291, 0.293, 0.293 | 0.25 to 0.35 |
+| Tail current at -40, 27, 125 C (mA) | 2.53, 2.02, 1.56 | 2.21, 1.77, 1.36 | |
+| Greatest Vce, any device, 3.8 and 4.2 V (V) | 1.43 | 1.40 | 1.6 at most |
+| Least base current of a device carrying 10 uA or more (uA) | 3.05 | 4.45 | 0 at least |
+| True-to-complement skew at 20 GHz (ps) | 0.54 | 0.50 | 2.0 at most |
+| Skew under mismatch, 3 sigma of 30 samples (ps) | 1.13 | | 3.0 at most |
+| Area (um2) | 725.76 | | |
+
+The swing and tail current are read at the corner's own supply (4.0 V typ, 3.8 V slow), the Vce and base current over 3.8 and 4.2 V and -40 to 125 C. The skew bench loads each output with 10 fF and the clock input of a div2_noef (two clock pairs on 2 mA tails).
+
 ## Headroom
 
 The DC bench benches/ecl_latch_noef_dc.sp clocks the latch into four states and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. The on device of a level is the one that carries the current. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased.
