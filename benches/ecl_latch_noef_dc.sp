@@ -1,26 +1,19 @@
 ecl_latch_noef DC bench: headroom, base current and swing in four states
-* VB comes from a stand-in until bias_tail is drawn: a diode-connected npn13G2
-* replica on an ideal V_RE source, fed the current that V_RE drives through a
-* copy of the tail's emitter rsil, so the replica runs at the tail's density.
+* VB comes from the stand-in in vb_stand_in.sp until bias_tail is drawn.
 * The clock pins are driven at level M through emitter followers from level T.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
+.include vb_stand_in.sp
 
-.param vdd=4.0 vre=0.25 swing=0.3
+.param vdd=4.0 swing=0.3
 .param dsel=1 csel=1 qsel=1
 
 VCC vcc 0 {vdd}
 VEE vee 0 0
 
-* VB stand-in
-VREF ref 0 {vre}
-XQR vb vb ref vee npn13G2 Nx=1
-VRE2 recopy 0 {vre}
-XRE2 recopy sense vee rsil w=1e-6 l=16.8e-6
-VSENSE sense 0 0
-FREP vcc vb VSENSE 1
+XVB vcc vb vee vb_stand_in
 
 * data at level T
 VD d 0 {vdd - swing*(1-dsel)}

@@ -1,5 +1,5 @@
 ecl_latch_noef transient bench: clocked at 20 GHz, true-to-complement skew
-* VB comes from the same stand-in as the DC bench. The clock pins are driven
+* VB comes from the stand-in in vb_stand_in.sp. The clock pins are driven
 * at level M through emitter followers. Each output is loaded by 10 fF of wire
 * and the clock input of div2_noef, that is the clock-pair bases of its two
 * latches, drawn here as two npn13G2 pairs on 2 mA tails with their collectors
@@ -8,19 +8,14 @@ ecl_latch_noef transient bench: clocked at 20 GHz, true-to-complement skew
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
+.include vb_stand_in.sp
 
-.param vdd=4.0 vre=0.25 swing=0.3 period=50p edge=10p
+.param vdd=4.0 swing=0.3 period=50p edge=10p
 
 VCC vcc 0 {vdd}
 VEE vee 0 0
 
-* VB stand-in
-VREF ref 0 {vre}
-XQR vb vb ref vee npn13G2 Nx=1
-VRE2 recopy 0 {vre}
-XRE2 recopy sense vee rsil w=1e-6 l=16.8e-6
-VSENSE sense 0 0
-FREP vcc vb VSENSE 1
+XVB vcc vb vee vb_stand_in
 
 * clock at level M, D at level T changing while the clock is low
 VCT clkt 0 pulse({vdd-swing} {vdd} 0 {edge} {edge} {period/2-edge} {period})

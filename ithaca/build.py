@@ -86,7 +86,10 @@ def install(root, cell, write_lef, install_views):
     gds.parent.mkdir(parents=True, exist_ok=True)
     lef.parent.mkdir(parents=True, exist_ok=True)
     shutil.copyfile(root / "build" / "run" / f"build-{cell}" / f"{cell}.gds", gds)
-    write_lef(str(gds), cell, str(lef))
+    try:
+        write_lef(str(gds), cell, str(lef))
+    except (ValueError, OSError) as error:
+        raise Failure(f"{cell}: no LEF written: {error}") from None
     lef = place_view(root, lef, install_views)
     print(f"ithaca: {cell}: {gds.relative_to(root)}, {lef.relative_to(root)}", file=sys.stderr)
 
