@@ -11,7 +11,7 @@ The unit run is one transient of the extracted ecl_latch_noef, the deck ``benche
 Stage table
 -----------
 
-The times are those that ``.ci/run`` printed on a clean clone, pinned to two cores with ``taskset -c 0,1``, on the commit that added this page.
+The times are those that ``.ci/run`` printed on a clean clone of main, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef as the only finished cell.
 
 .. list-table::
    :header-rows: 1
@@ -27,16 +27,16 @@ The times are those that ``.ci/run`` printed on a clean clone, pinned to two cor
      - 1 s
      - pytest from PyPI, tool check
    * - unit tests
-     - 9 s
-     - pytest, three of the tests start KLayout
+     - 11 s
+     - pytest, with three KLayout runs and four ngspice runs of the benches
    * - cell build
-     - 4 s
+     - 3 s
      - one KLayout macro run
    * - signoff run
      - 46 s
      - drc, abutment, lvs, pex, lef, logic, the DC bench at 18 points, the transient at 2 corners and 30 mismatch samples, and 2 faults
    * - Total
-     - 60 s
+     - 61 s
      -
 
 Liberty, the routed block and the divider studies are not built yet, so their stages are still missing from the table (pending ``ithaca:budget:ci_time``).
