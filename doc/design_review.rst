@@ -34,7 +34,7 @@ First review
      - A latch started at its balanced point reports no swing.
      - medium
      - DC benches set and name the state.
-     - ``benches/ecl_latch_noef_dc.sp`` clocks the latch into four named states and stops with an error if a hold state loses Q. A ``.nodeset`` alone was found not to hold the state at 125 C, because the kit's npn13G2 sends every operating point there through gmin stepping, which drops it. The deck forces the state by ``.ic`` in the operating point that starts a 1 ns transient and reads the figures at its end. The divider's kick case waits for the dividers.
+     - ``benches/ecl_latch_noef_dc.sp`` sets the latch into four named states and stops with an error if a hold state loses Q. A ``.nodeset`` alone was found not to hold the state at 125 C, because the kit's npn13G2 sends every operating point there through gmin stepping, which drops it. The deck forces the state by ``.ic`` in the operating point that starts a 1 ns transient and reads the figures at its end. The divider's kick case waits for the dividers.
    * - 5
      - The output buffer's 0.25 V row was ambiguous, single-ended or differential.
      - medium

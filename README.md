@@ -41,7 +41,7 @@ The second command runs the unit tests, rebuilds every finished cell from its ma
 | cells/template.rb | the row template used by every cell macro |
 | cells/NAME/ | the cell's Ruby macro, schematic and Verilog model |
 | lef/ | LEF abstracts, generated from the GDS by ithaca/lef.py |
-| benches/ | ngspice decks that signoff runs for the specification rows |
+| benches/ | ngspice decks that signoff runs for the specification rows, the VB stand-in they share, and in probes/ the short runs of the design review |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | doc/ | template, design review, CI budget and cell datasheets |
 | tests/ | unit tests, their inputs (tests/cases) and the fault patches (tests/faults) |

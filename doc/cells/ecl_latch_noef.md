@@ -29,6 +29,8 @@ Level T swings from VCC to VCC - 0.30 V, and level M sits one Vbe lower, as an e
 
 The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). The tail collector rsil (XRC1 to XRC3, drawn in three pieces because 56 um does not fit the cell's height) drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
 
+The SG13G2 Process Specification (section 2.7) gives rsil no current rating of its own and says that it is limited by the contacts. Every rsil here is 1 um wide with one contact bar at each end, and the loads, XRC and XRE carry at most 2.5 mA, at -40 C.
+
 ## Measured
 
 The figures below come from `signoff run signoff/ecl.toml` on the extracted latch (Magic's wiring capacitance, 50.8 fF in all), with VB from the stand-in that the benches describe. The supply current is the tail current, because the latch has no follower.
@@ -47,7 +49,7 @@ The swing and tail current are read at the corner's own supply (4.0 V typ, 3.8 V
 
 ## Headroom
 
-The DC bench benches/ecl_latch_noef_dc.sp clocks the latch into four states and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. The on device of a level is the one that carries the current. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased.
+The DC bench benches/ecl_latch_noef_dc.sp sets the latch into four states (forced by .ic and released for 1 ns) and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. The on device of a level is the one that carries the current. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased.
 
 <!-- headroom table: generated, do not edit -->
 Corner typ, greatest Vce / least Vcb in V:
