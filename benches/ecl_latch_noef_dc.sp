@@ -1,11 +1,11 @@
 ecl_latch_noef DC bench: headroom, base current and swing in four states
-* VB comes from the stand-in in vb_stand_in.sp until bias_tail is drawn.
+* VB comes from the stand-in in vb_stand_in.sp, which signoff includes in every
+* simulation through [spice] include, until bias_tail is drawn.
 * The clock pins are driven at level M through emitter followers from level T.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
-.include vb_stand_in.sp
 
 .param vdd=4.0 swing=0.3
 .param dsel=1 csel=1 qsel=1

@@ -1,14 +1,14 @@
 ecl_latch_noef transient bench: clocked at 20 GHz, true-to-complement skew
-* VB comes from the stand-in in vb_stand_in.sp. The clock pins are driven
-* at level M through emitter followers. Each output is loaded by 10 fF of wire
-* and the clock input of div2_noef, that is the clock-pair bases of its two
-* latches, drawn here as two npn13G2 pairs on 2 mA tails with their collectors
-* at VCC. D toggles at half the clock rate, so Q toggles every clock cycle.
+* VB comes from the stand-in in vb_stand_in.sp (a [spice] include of signoff).
+* The clock pins are driven at level M through emitter followers. Each output
+* is loaded by 10 fF of wire and the clock input of div2_noef, that is the
+* clock-pair bases of its two latches, drawn here as two npn13G2 pairs on 2 mA
+* tails with their collectors at VCC. D toggles at half the clock rate, so Q
+* toggles every clock cycle.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
-.include vb_stand_in.sp
 
 .param vdd=4.0 swing=0.3 period=50p edge=10p
 

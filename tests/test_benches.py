@@ -17,7 +17,7 @@ def run_deck(tmp_path, deck, schematic=SCHEMATIC):
     """Run a bench by hand at 27 C on the typical models, as signoff would with the schematic."""
     shutil.copy(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
     text = (ROOT / "benches" / deck).read_text().replace("../cells/ecl_latch_noef/ecl_latch_noef.spice", str(schematic))
-    text = text.replace(".include vb_stand_in.sp", f".include {ROOT / 'benches' / 'vb_stand_in.sp'}")
+    text = text.replace(f".include {schematic}", f".include {schematic}\n.include {ROOT / 'benches' / 'vb_stand_in.sp'}")
     (tmp_path / deck).write_text(text)
     environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
     done = subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, env=environment, capture_output=True, text=True,
