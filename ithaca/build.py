@@ -45,7 +45,10 @@ def run_klayout(root, cell, klayout, environment):
     log = folder / "klayout.log"
     command = [klayout, "-zz", "-rd", f"out={gds}", "-r", str(macro_path(root, cell))]
     with open(log, "wb") as output:
-        result = subprocess.run(command, cwd=folder, env=environment,
+        # The kit's PCell library writes preprocessed modules under the temporary folder by
+        # fixed names, so parallel runs each get their own to avoid reading a half-written one.
+        private = dict(environment, TMPDIR=str(folder))
+        result = subprocess.run(command, cwd=folder, env=private,
                                 stdin=subprocess.DEVNULL, stdout=output,
                                 stderr=subprocess.STDOUT)
 

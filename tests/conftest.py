@@ -13,6 +13,7 @@ MACROS = {
     "small": "labelled_box.rb",
     "broken": "raises.rb",
     "blank": "writes_nothing.rb",
+    "probe": "records_tmpdir.rb",
 }
 
 

@@ -101,3 +101,9 @@ def test_root_from_current_folder(project, lef_calls, monkeypatch, capsys):
     monkeypatch.chdir(project)
     assert main(["build", "ecl_nosuch"]) == 2
     assert "ecl_nosuch" in capsys.readouterr().err
+
+
+def test_each_run_has_its_own_temporary_folder(project, lef_calls):
+    assert build(project, "-j", "2", "probe", "tiny") == 0
+    folder = project / "build" / "run" / "build-probe"
+    assert (folder / "tmpdir.txt").read_text() == str(folder)
