@@ -1,14 +1,14 @@
-ecl_latch_noef DC bench: headroom, base current and swing in four states
+ecl_latch_noef DC bench: headroom, base current, swing and tail current in six states
 * VB comes from the stand-in in vb_stand_in.sp, which signoff includes in every
 * simulation through [spice] include, until bias_tail is drawn.
-* The clock pins are driven at level M through emitter followers from level T.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
 
 .param vdd=4.0 swing=0.3
-.param dsel=1 csel=1 qsel=1
+.param dsel=1 csel=1 qdrop=0 qndrop=0.3
+.csparam swing_level={swing}
 
 VCC vcc 0 {vdd}
 VEE vee 0 0
@@ -29,41 +29,69 @@ IF2 clkn vee 1.8m
 
 Xdut d dn clk clkn q qn vcc vee vb ecl_latch_noef
 
-* State. The kit's npn13G2 sends every operating point at 125 C through gmin
-* stepping, which drops a .nodeset, so the state is forced by .ic in the
-* operating point that starts a short transient and is then released. The
-* figures are read at the end of the transient, 1 ns after release.
-.ic v(q)={vdd - swing*(1-qsel)} v(qn)={vdd - swing*qsel}
+* The state is forced by .ic and then released for 1 ns, because a .nodeset is
+* dropped by the gmin stepping that every operating point at 125 C goes through.
+* A track state starts from the value opposite to D, so tracking is shown by a
+* transition, and a hold state starts from the value it must keep.
+* Device heating does not settle within 1 ns and stays at the forced point, so
+* each state is run a second time, forced to the levels where the first settled.
+.ic v(q)={vdd - qdrop} v(qn)={vdd - qndrop}
+
+* The kit's rsil leaves the thermal node of its r3_cmc resistor unconnected while
+* self-heating is off, and that node made the matrix singular at slow, 80 C and
+* 4.1 V. A 1 Tohm shunt on every node gives it a DC path and moves no figure.
+.option rshunt=1e12
 
 .control
 set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt )
-set states = ( track1 track0 hold1d1 hold1d0 )
-let vce_all = vector(28)
-let ib_all = vector(28)
-let k = 0
-let qhigh = vector(4)
-let qnhigh = vector(4)
+set states = ( track1 track0 hold1d1 hold1d0 hold0d1 hold0d0 )
+compose dlist values 1 0 1 0 1 0
+compose clist values 1 1 0 0 0 0
+compose qlist values 0 1 1 1 0 0
+compose expect values 1 0 1 1 0 0
+
+* device, level (0 data and hold, 1 clock, 2 tail)
+compose level values 0 0 0 0 1 1 2
+
+let vce_all = vector(42)
+let vcb_all = vector(42)
+let ic_all = vector(42)
+let ib_all = vector(42)
+let ib_on = vector(18)
+let qv = vector(6)
+let qnv = vector(6)
+let tail_all = vector(6)
+let bad = 0
 let s = 0
 foreach state $states
-  if s eq 1
-    alterparam dsel=0
-    alterparam qsel=0
+  let dv = dlist[s]
+  let cv = clist[s]
+  let pv = qlist[s]
+  let qd = swing_level * (1 - pv)
+  let qnd = swing_level * pv
+  alterparam dsel=$&dv
+  alterparam csel=$&cv
+  let pass = 0
+  while pass lt 2
+    alterparam qdrop=$&qd
+    alterparam qndrop=$&qnd
     reset
+
+    * a transient that fails leaves no time vector, and last stays negative
+    destroy all
+    let last = -1
+    tran 2p 1n
+    let last = length(time) - 1
+    if last lt 1
+      echo "Error: the transient of $state failed"
+      quit 1
+    end
+    let qd = v(vcc)[last] - v(q)[last]
+    let qnd = v(vcc)[last] - v(qn)[last]
+    let pass = pass + 1
   end
-  if s eq 2
-    alterparam dsel=1
-    alterparam csel=0
-    alterparam qsel=1
-    reset
-  end
-  if s eq 3
-    alterparam dsel=0
-    reset
-  end
-  tran 2p 1n
-  let last = length(time) - 1
-  let qhigh[s] = v(q)[last]
-  let qnhigh[s] = v(qn)[last]
+
+  * nets of each device, in the order of names
   let vcol = vector(7)
   let vbas = vector(7)
   let vemi = vector(7)
@@ -104,44 +132,84 @@ foreach state $states
   let ib[5] = @q.xdut.xqc2.qnpn13g2[ib]
   let ic[6] = @q.xdut.xqt.qnpn13g2[ic]
   let ib[6] = @q.xdut.xqt.qnpn13g2[ib]
+
+  * Q must be the value that the state names
+  let qv[s] = v(q)[last]
+  let qnv[s] = v(qn)[last]
+  let qdiff = qv[s] - qnv[s]
+  let want = expect[s]
+  if want eq 1
+    if qdiff lt 0.1
+      echo "Error: $state ends with Q - QN = $&qdiff V, not high"
+      let bad = 1
+    end
+  else
+    if qdiff gt -0.1
+      echo "Error: $state ends with Q - QN = $&qdiff V, not low"
+      let bad = 1
+    end
+  end
+
+  * exactly one device of each level carries 10 uA or more; a reverse-active
+  * device counts, so the magnitude of Ic is compared
+  let on = abs(ic) ge 10e-6
+  let lv = 0
+  while lv lt 3
+    let count = 7 * mean(on * (level eq lv))
+    if count ne 1
+      echo "Error: $state has $&count devices carrying 10 uA or more at stack level $&lv"
+      let bad = 1
+    end
+    let ib_on[3 * s + lv] = 7 * mean(ib * on * (level eq lv)) * 1e6
+    let lv = lv + 1
+  end
+
   let i = 0
+  while i lt 7
+    let vce_all[7 * s + i] = vcol[i] - vemi[i]
+    let vcb_all[7 * s + i] = vcol[i] - vbas[i]
+    let ic_all[7 * s + i] = ic[i] * 1e3
+    let ib_all[7 * s + i] = ib[i] * 1e6
+    let i = i + 1
+  end
+  let tail_all[s] = ic[6] * 1e3
+  let s = s + 1
+end
+
+if bad ne 0
+  quit 1
+end
+
+* per-device figures for the headroom table
+let k = 0
+foreach state $states
   foreach name $names
-    let vce = vcol[i] - vemi[i]
-    let vcb = vcol[i] - vbas[i]
-    let icd = ic[i] * 1e3
-    let ibd = ib[i] * 1e6
+    let vce = vce_all[k]
+    let vcb = vcb_all[k]
+    let icd = ic_all[k]
+    let ibd = ib_all[k]
     echo "{$state}_{$name}_vce_v = $&vce"
     echo "{$state}_{$name}_vcb_v = $&vcb"
     echo "{$state}_{$name}_ic_ma = $&icd"
     echo "{$state}_{$name}_ib_ua = $&ibd"
-    let vce_all[k] = vce
-    let ib_all[k] = ibd + 1e9 * (ic[i] lt 10e-6)
-    let i = i + 1
     let k = k + 1
   end
-  let s = s + 1
 end
 
-* the hold states must keep Q high, and tracking must follow D
-if qhigh[2] le qnhigh[2]
-  echo "Error: the hold state with D high lost Q"
-end
-if qhigh[3] le qnhigh[3]
-  echo "Error: the hold state with D low lost Q"
-end
-if qhigh[1] ge qnhigh[1]
-  echo "Error: the latch did not track D low"
-end
-
+* swing in the track states (0, 1) and the hold states (2, 4)
 let vce_max = vecmax(vce_all)
-let ib_min = vecmin(ib_all)
-let swing_q = qhigh[0] - qhigh[1]
-let swing_qn = qnhigh[1] - qnhigh[0]
-let tail_ma = ic[6] * 1e3
+let ib_min = vecmin(ib_on)
+let swing_track_q = qv[0] - qv[1]
+let swing_track_qn = qnv[1] - qnv[0]
+let swing_hold_q = qv[2] - qv[4]
+let swing_hold_qn = qnv[4] - qnv[2]
+let tail_ma = tail_all[0]
 echo "vce_max_v = $&vce_max"
 echo "ib_min_ua = $&ib_min"
-echo "swing_v = $&swing_q"
-echo "swing_v = $&swing_qn"
+echo "swing_v = $&swing_track_q"
+echo "swing_v = $&swing_track_qn"
+echo "swing_v = $&swing_hold_q"
+echo "swing_v = $&swing_hold_qn"
 echo "tail_ma = $&tail_ma"
 .endc
 
