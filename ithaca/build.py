@@ -40,6 +40,10 @@ def run_klayout(root, cell, klayout, environment):
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
 
+    # Views from an earlier build go first, so a failed build leaves none that look current
+    for view in (root / "build" / "gds" / f"{cell}.gds", root / "build" / "lef" / f"{cell}.lef"):
+        view.unlink(missing_ok=True)
+
     # Both paths are absolute because KLayout runs inside the run folder.
     gds = folder / f"{cell}.gds"
     log = folder / "klayout.log"
@@ -58,8 +62,10 @@ def run_klayout(root, cell, klayout, environment):
         tail = "\n".join(lines[-LOG_TAIL:])
         return (f"{cell}: KLayout failed with status {result.returncode}, "
                 f"see {relative_log}\n{tail}")
-    if not gds.is_file() or gds.stat().st_size == 0:
+    if not gds.is_file():
         return f"{cell}: the macro wrote no GDS (expected {gds.relative_to(root)}), see {relative_log}"
+    if gds.stat().st_size == 0:
+        return f"{cell}: the macro wrote an empty GDS ({gds.relative_to(root)}), see {relative_log}"
     return None
 
 
@@ -91,8 +97,14 @@ def install(root, cell, write_lef, install_views):
     shutil.copyfile(root / "build" / "run" / f"build-{cell}" / f"{cell}.gds", gds)
     try:
         write_lef(str(gds), cell, str(lef))
-    except (ValueError, OSError) as error:
-        raise Failure(f"{cell}: no LEF written: {error}") from None
+    except (ValueError, OSError, RuntimeError) as error:
+        lef.unlink(missing_ok=True)
+        # KLayout raises RuntimeError for its own faults, which need no traceback
+        cause = f"KLayout failed: {error}" if isinstance(error, RuntimeError) else error
+        raise Failure(f"{cell}: no LEF written: {cause}") from None
+    except BaseException:
+        lef.unlink(missing_ok=True)
+        raise
     lef = place_view(root, lef, install_views)
     print(f"ithaca: {cell}: {gds.relative_to(root)}, {lef.relative_to(root)}", file=sys.stderr)
 
@@ -109,14 +121,20 @@ def build(root, names, jobs=1, install_views=False):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = [pool.submit(run_klayout, root, cell, klayout, environment) for cell in cells]
         for cell, run in zip(cells, runs):
-            problem = run.result()
-            if problem:
+            try:
+                problem = run.result()
+                if problem:
+                    raise Failure(problem)
+                install(root, cell, write_lef, install_views)
+            except Failure:
                 pool.shutdown(wait=True, cancel_futures=True)
-                raise Failure(problem)
-            install(root, cell, write_lef, install_views)
+                raise
 
     site = root / "build" / "lef" / "ecl_site.lef"
-    write_site_lef(str(site))
+    try:
+        write_site_lef(str(site))
+    except OSError as error:
+        raise Failure(f"{site.relative_to(root)}: not written: {error}") from None
     site = place_view(root, site, install_views)
     print(f"ithaca: {site.relative_to(root)}", file=sys.stderr)
     return 0

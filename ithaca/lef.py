@@ -41,12 +41,12 @@ def format_um(value):
     return "0" if text == "-0" else text
 
 
-def rectangles(region):
+def rectangles(region, metal, dbu):
     """Manhattan polygons as boxes, in a fixed order."""
     boxes = []
     for polygon in region.each_merged():
         if any(edge.dx() and edge.dy() for edge in polygon.each_edge()):
-            raise LefError(f"the polygon at {polygon.bbox()} is not Manhattan")
+            raise LefError(f"the {metal} polygon at {polygon.bbox().to_dtype(dbu)} is not Manhattan")
         boxes += [part.bbox() for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids)]
     return sorted(boxes, key=lambda box: (box.bottom, box.left, box.top, box.right))
 
@@ -55,7 +55,10 @@ def read_cell(gds_path, cell_name):
     if not os.path.isfile(gds_path):
         raise FileNotFoundError(f"{gds_path}: no such GDS file")
     layout = db.Layout()
-    layout.read(gds_path)
+    try:
+        layout.read(gds_path)
+    except RuntimeError as error:
+        raise LefError(f"{gds_path}: cannot read the layout ({error})") from None
     cell = layout.cell(cell_name)
     if cell is None:
         tops = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
@@ -90,9 +93,12 @@ def pin_shapes(layout, cell):
                 raise LefError(f"the {where} has several labels: {', '.join(sorted(names))}")
             if not (db.Region(polygon) - drawn).is_empty():
                 raise LefError(f"the {where} is not wholly on drawn {metal}")
-            found.setdefault(names.pop(), []).append((metal, polygon.bbox()))
+            boxes = rectangles(db.Region(polygon), metal, layout.dbu)
+            found.setdefault(names.pop(), []).extend((metal, box) for box in boxes)
+
+        # A label counts on a pin shape by the same test that names the shape, edges included
         for text in texts:
-            if not shapes.interacting(db.Region(db.Box(text.text_pos, text.text_pos).enlarged(1, 1))).count():
+            if not any(polygon.inside(text.text_pos) for polygon in shapes.each_merged()):
                 raise LefError(f"the label {text.text_string} at {text.text_pos.to_dtype(layout.dbu)} "
                                f"lies on no {metal} pin shape ({gds_number}/{PIN})")
     return found
@@ -148,7 +154,7 @@ def write_lef(gds_path, cell, lef_path):
         if index is None:
             continue
         pinned = db.Region([db.Polygon(shape) for shapes in pins.values() for layer, shape in shapes if layer == metal])
-        blocked = rectangles(db.Region(top.begin_shapes_rec(index)) - pinned)
+        blocked = rectangles(db.Region(top.begin_shapes_rec(index)) - pinned, metal, dbu)
         if blocked:
             lines.append(f"    LAYER {metal} ;")
             lines += [f"      {rect(shape)}" for shape in blocked]
@@ -181,6 +187,9 @@ def main(argv=None):
             write_site_lef(args.site)
     except (LefError, OSError) as error:
         print(f"ithaca.lef: {error}", file=sys.stderr)
+        return 1
+    except RuntimeError as error:
+        print(f"ithaca.lef: KLayout failed on {args.gds}: {error}", file=sys.stderr)
         return 1
     return 0
 

@@ -14,7 +14,18 @@ MACROS = {
     "broken": "raises.rb",
     "blank": "writes_nothing.rb",
     "probe": "records_tmpdir.rb",
+    "noisy": "error_line.rb",
+    "hollow": "empty_gds.rb",
+    "garbled": "garbled_gds.rb",
 }
+
+
+class LefCalls(list):
+    """Calls to the stand-in LEF writers, and the error to raise for a cell."""
+
+    def __init__(self):
+        super().__init__()
+        self.errors = {}
 
 
 @pytest.fixture
@@ -37,10 +48,14 @@ def project(tmp_path, monkeypatch):
 
 @pytest.fixture
 def lef_calls(monkeypatch):
-    calls = []
+    calls = LefCalls()
 
     def write_lef(gds_path, cell, lef_path):
         calls.append((gds_path, cell, lef_path))
+        if cell in calls.errors:
+            # Leave a partial view behind, as a write cut short would
+            Path(lef_path).write_text(f"MACRO {cell}\n")
+            raise calls.errors[cell]
         Path(lef_path).write_text(f"MACRO {cell}\nEND {cell}\n")
 
     def write_site_lef(lef_path):

@@ -1,6 +1,13 @@
+import subprocess
+import sys
 from pathlib import Path
 
+import pytest
+
 from ithaca.cli import main
+from ithaca.lef import LefError
+
+REPOSITORY = Path(__file__).parent.parent
 
 
 def build(project, *arguments):
@@ -50,11 +57,83 @@ def test_klayout_error(project, lef_calls, capsys):
     assert lef_calls == []
 
 
+def test_klayout_error_removes_earlier_views(project, lef_calls):
+    views = [project / "build" / "gds" / "broken.gds", project / "build" / "lef" / "broken.lef"]
+    for view in views:
+        view.parent.mkdir(parents=True, exist_ok=True)
+        view.write_text("left from an earlier build\n")
+    assert build(project, "broken") != 0
+    assert not any(view.exists() for view in views)
+
+
+def test_error_line_with_status_zero_fails(project, lef_calls, capsys):
+    assert build(project, "noisy") != 0
+    error = capsys.readouterr().err
+    assert "noisy: KLayout failed with status 0" in error
+    assert "ERROR: the macro reports a fault" in error
+    assert (project / "build" / "run" / "build-noisy" / "noisy.gds").stat().st_size > 0
+    assert not (project / "build" / "gds" / "noisy.gds").exists()
+    assert lef_calls == []
+
+
 def test_macro_without_gds(project, lef_calls, capsys):
     assert build(project, "blank") != 0
     assert "blank: the macro wrote no GDS" in capsys.readouterr().err
     log = project / "build" / "run" / "build-blank" / "klayout.log"
     assert "no layout from this macro" in log.read_text()
+
+
+def test_empty_gds_fails(project, lef_calls, capsys):
+    assert build(project, "hollow") != 0
+    assert "hollow: the macro wrote an empty GDS" in capsys.readouterr().err
+    assert (project / "build" / "run" / "build-hollow" / "hollow.gds").stat().st_size == 0
+    assert not (project / "build" / "gds" / "hollow.gds").exists()
+    assert lef_calls == []
+
+
+def test_garbled_gds_stops_the_build(project, capsys):
+    assert build(project, "garbled", "tiny") == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ithaca: garbled: no LEF written: ")
+    assert "build/gds/garbled.gds: cannot read the layout" in error
+    assert not (project / "build" / "lef" / "garbled.lef").exists()
+    assert not (project / "build" / "lef" / "ecl_site.lef").exists()
+
+    # Same from the shell, which must end without a traceback
+    result = subprocess.run([sys.executable, "-m", "ithaca", "--root", str(project), "build", "garbled"],
+                            cwd=REPOSITORY, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert result.stderr.startswith("ithaca: garbled: no LEF written: ")
+    assert "Traceback" not in result.stderr
+
+
+@pytest.mark.parametrize("fault", [LefError("tiny has no labelled signal pin"),
+                                   RuntimeError("Stream has unknown format"),
+                                   OSError("No space left on device")])
+def test_lef_error_stops_the_build(project, lef_calls, capsys, fault):
+    stale = project / "build" / "lef" / "tiny.lef"
+    stale.parent.mkdir(parents=True)
+    stale.write_text("MACRO tiny\nEND tiny\n")
+    committed = project / "lef" / "tiny.lef"
+    committed.parent.mkdir()
+    committed.write_text("committed view\n")
+    lef_calls.errors["tiny"] = fault
+
+    assert build(project, "--install", "tiny", "small") == 1
+    error = capsys.readouterr().err
+    assert error.startswith("ithaca: tiny: no LEF written: ") and str(fault) in error
+    assert error.count("\n") == 1
+    assert not stale.exists()
+    assert committed.read_text() == "committed view\n"
+    assert [call[1:2] for call in lef_calls] == [("tiny",)]
+    assert not (project / "lef" / "ecl_site.lef").exists()
+
+
+def test_fault_in_our_own_code_is_not_hidden(project, lef_calls):
+    lef_calls.errors["tiny"] = TypeError("a fault in the LEF writer itself")
+    with pytest.raises(TypeError):
+        build(project, "tiny")
+    assert not (project / "build" / "lef" / "tiny.lef").exists()
 
 
 def test_build_two_cells_in_parallel(project, lef_calls, capsys):

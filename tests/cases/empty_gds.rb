@@ -1,0 +1,2 @@
+# Leaves an empty output file
+File.write($out, "")

@@ -1,0 +1,2 @@
+# Writes an output file that is no layout
+File.write($out, "not a gds")
