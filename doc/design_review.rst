@@ -1,7 +1,7 @@
 Design review
 =============
 
-The library plan was read by three reviewers who had only the requirements and the plan, one in normal operation, one at the limits and one against the power, current and CI budgets. A second reading of the plan and the specification followed, with four cases. This page keeps each finding, the fix, and the row, test or run that covers it. A finding whose part is not built yet names the pending row that holds it.
+The architecture of the library was first read by three reviewers who had only the requirements and the architecture. One worked cases in normal operation, one at the limits and one against the power, current and CI budgets. A second reading of the architecture and the specification added four cases, and the first landed latch was then measured on a clean clone and on its extracted netlist. Each finding is kept here with its fix and the row, test or run that covers it. Where the part is not built yet, the finding names the pending row that holds it.
 
 First review
 ------------
@@ -34,14 +34,14 @@ First review
      - A latch started at its balanced point reports no swing.
      - medium
      - DC benches set and name the state.
-     - ``benches/ecl_latch_noef_dc.sp`` sets the latch into four named states and stops with an error if a hold state loses Q. A ``.nodeset`` alone was found not to hold the state at 125 C, because the kit's npn13G2 sends every operating point there through gmin stepping, which drops it. The deck forces the state by ``.ic`` in the operating point that starts a 1 ns transient and reads the figures at its end. The divider's kick case waits for the dividers.
+     - ``benches/ecl_latch_noef_dc.sp`` sets the latch into six named states and stops with an error if Q is not the value that a state names. A ``.nodeset`` alone was found not to hold the state at 125 C, because the kit's npn13G2 sends every operating point there through gmin stepping, which drops it. The deck forces the state by ``.ic`` in the operating point that starts a 1 ns transient, runs it again forced to the levels where it settled, and reads the figures at the end. The divider's kick case waits for the dividers.
    * - 5
      - The output buffer's 0.25 V row was ambiguous, single-ended or differential.
      - medium
      - Single-ended swing of each output into 50 ohm to VCC, with a 50 ohm rsil back-termination.
      - ecl_outbuf is not built yet (pending ``ecl:spec:ecl_outbuf_*``).
    * - 6
-     - The first stage plan needed 48 to 165 minutes on two cores.
+     - The first stage table needed 48 to 165 minutes on two cores.
      - high
      - A 45 minute stage table, one transient per slew and load point, short mismatch runs, and only the 20 GHz sensitivity point in CI.
      - The first line of the stage table in the CI budget document, and the stage times that ``.ci/run`` prints (pending ``ithaca:budget:ci_time``).
@@ -64,7 +64,7 @@ First review
      - The EF latch tail saturated at 3.42 V and -40 C.
      - high
      - VCC is 4.0 V with a 5% range, and the common-mode drop is 0.8 V.
-     - ``ecl_latch_noef_vce`` and ``ecl_latch_noef_ib`` at 3.8 and 4.2 V and every temperature. The latch's tail collector rsil is 400 ohm, which keeps the tail between 0.78 V and 1.46 V of Vce over both corners, -40 to 125 C and 3.8 to 4.2 V (schematic runs of the DC bench). The EF rows wait for ecl_latch_ef.
+     - ``ecl_latch_noef_vce`` and ``ecl_latch_noef_ib`` at 3.8 and 4.2 V and every temperature. The latch's tail collector rsil is 411 ohm at 2 mA, typ and 27 C (``benches/probes/rsil_values.sp`` on commit 11c1b19). It keeps the tail between 0.75 V and 1.43 V of Vce over both corners, -40 to 125 C and 3.8 to 4.2 V (the 130-point supply grid of the ecl_latch_noef datasheet, on the extracted latch at commit 11c1b19). The EF rows wait for ecl_latch_ef.
    * - 11
      - A V_RE made from a difference of Vbe values alone is proportional to absolute temperature.
      - high
@@ -90,7 +90,7 @@ Each case was run as the shortest simulation that shows it, with the kit's model
      - The specification already holds the swing and spans 1.3 to 2.7 mA. The schematic DC bench with the stand-in gave swings of 0.292 to 0.301 V and tail currents of 1.36 to 2.56 mA over both corners, -40 to 125 C and both supply ends. The joined run on bias_tail is pending as ``ithaca:bench:vb_stand_in``.
    * - 2
      - The EF latch's off clock device stays above 1.6 V whatever the follower current, because its collector floats to the idle pair's emitter.
-     - held for the old plan, already handled
+     - held for the old architecture, already handled
      - ``benches/probes/review_ef_off_clock.sp`` gave 2.18 V at -40 C and 4.2 V without a common-mode drop. With one rsil of about 400 ohm above the loads (0.75 V drop) it gave 1.19 to 1.50 V over both corners, -40 to 125 C and both supply ends, the greatest at wcs and -40 C. The cell is pending as ``ecl:spec:ecl_latch_ef_*``, whose reason carries the rule.
    * - 3
      - ngspice adds no device noise in a transient, so a jitter bench on a noisy clock alone reports no added jitter.
@@ -100,3 +100,40 @@ Each case was run as the shortest simulation that shows it, with the kit's model
      - The output buffer's 50 ohm load was undefined, so a DC row could pass at half swing.
      - already handled, not built yet
      - The specification row names 50 ohm to VCC on each output. The DC and transient benches of ecl_outbuf must both carry those loads beside the cell's own back-termination (pending ``ecl:spec:ecl_outbuf_*``, whose reason carries the rule).
+
+Review of the first latch
+-------------------------
+
+The landed ecl_latch_noef was measured on a clean clone and on its extracted netlist, with temperature and supply points beyond the rows, a hand calculation, a random draw of ten layout and schematic faults, and a read of the benches, the Python package and the tests. Findings 12 and 13 of the design review came from it. Each case below names the test or run that failed before its fix and passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 64
+
+   * - Case
+     - Failing case
+     - Fix, and the test or run that covers it
+   * - 1
+     - A tail emitter rsil drawn 24% too long (XRE at 20.9 um in macro and schematic) passed every row, with the tail at 1.74 mA at typ (finding 12).
+     - The locked row ``ecl_latch_noef_tail_typ`` holds the tail at 1.9 to 2.1 mA at typ and 27 C. The change is kept as the fault ``xre_long``, which ``signoff run`` on commit 11c1b19 reports caught by that row at 1.74 mA (build/signoff/ecl/report.json).
+   * - 2
+     - The skew bench printed a passing skew after a failed measurement, with a short output swing, and for a latch that had lost its hold.
+     - ``benches/ecl_latch_noef_tran.sp`` checks every edge, the swing of each output in the measured cycle and Q before each rising clock edge, and stops with an error. It prints a signed skew. Tests ``test_failed_measurement_stops_the_skew_bench`` (missing edge, 120 fF and 300 fF loads) and ``test_latch_that_loses_its_hold_stops_the_skew_bench`` (XQC2's emitter on QN, XQH1's collector and base swapped).
+   * - 3
+     - The DC bench preset each track state to the value that D gives, held only Q high, and passed a dead latch through an empty least value (finding 13).
+     - Six states, each track state preset to the opposite of D, and an error unless exactly one device of each level carries 10 uA or more by magnitude. Tests ``test_hold_pair_that_stores_only_a_one_stops_the_dc_bench``, ``test_hold_pair_that_stores_only_a_zero_stops_the_dc_bench``, ``test_dead_latch_stops_the_dc_bench`` and ``test_track_state_that_does_not_move_stops_the_dc_bench``.
+   * - 4
+     - An operating point of the extracted latch did not converge at one supply and temperature point.
+     - The kit's rsil leaves its resistor's thermal node unconnected, and the DC bench now shunts every node with 1 Tohm. The 130-point grid of the datasheet converges and holds every state at both corners. The same grid without the shunt failed at slow, 80 C and 4.1 V, with a singular matrix at that node.
+   * - 5
+     - The bench tests compared the DC deck with its own figures, so a slip in a device's nets passed.
+     - One check per figure kind against a single-device run or a hand calculation at typ and 27 C: ``test_off_data_device_vce_is_the_vbe_of_its_on_partner``, ``test_tail_vce_against_the_hand_calculation``, ``test_on_device_base_current_is_ic_over_beta`` and ``test_skew_against_a_second_measurement``. The first of these showed that device heating had not settled within the 1 ns transient (4.7 mV of Vbe in the off data device's Vce), and the bench now runs each state twice. The tail's emitter taken at TC fails two of them.
+   * - 6
+     - The headroom table dropped or crashed on rows that differ between points, read a log with the bench's error line, skipped run folders it could not name and accepted nan.
+     - ``ithaca/headroom.py`` stops with a message in each case, and reads the swing row's runs at the corner's own supply. Tests in ``tests/test_headroom.py``.
+   * - 7
+     - A garbled GDS crashed ``ithaca build`` and the LEF writer, and several LEF faults were untested.
+     - Both stop with a message. Tests in ``tests/test_build.py`` and ``tests/test_lef.py``.
+   * - 8
+     - The datasheet gave 2.5 mA as the most that an rsil carries and 415 ohm for XRC, and this page gave 400 ohm.
+     - Both now come from named runs: 2.56 mA in XRE at typ, -40 C and 4.2 V, and 411 ohm at 2 mA.

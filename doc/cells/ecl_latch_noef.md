@@ -23,44 +23,59 @@ Level T swings from VCC to VCC - 0.30 V, and level M sits one Vbe lower, as an e
 | XQD1, XQD2 | npn13G2, Nx = 1 | data pair, QN/Q D/DN ED |
 | XQH1, XQH2 | npn13G2, Nx = 1 | hold pair, QN/Q Q/QN EH |
 | XQC1, XQC2 | npn13G2, Nx = 1 | clock pair, ED/EH CLK/CLKN CT |
-| XRC1, XRC2, XRC3 | rsil, w = 1 um, l = 18.6, 25.6 and 11.8 um in series (415 ohm) | CT to TC |
+| XRC1, XRC2, XRC3 | rsil, w = 1 um, l = 18.6, 25.6 and 11.8 um in series (411 ohm) | CT to TC |
 | XQT | npn13G2, Nx = 1 | tail, TC VB TE |
-| XRE | rsil, w = 1 um, l = 16.8 um (125 ohm) | TE to VEE |
+| XRE | rsil, w = 1 um, l = 16.8 um (124 ohm) | TE to VEE |
+
+The resistances are those of the kit's rsil model at 2 mA, typ and 27 C, from benches/probes/rsil_values.sp (RL 148 ohm, XRC 411 ohm and XRE 124 ohm on commit 11c1b19). They grow by a factor of 1.31 at 125 C and shrink by 0.79 at -40 C.
 
 The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). The tail collector rsil (XRC1 to XRC3, drawn in three pieces because 56 um does not fit the cell's height) drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
 
-The SG13G2 Process Specification (section 2.7) gives rsil no current rating of its own and says that it is limited by the contacts. Every rsil here is 1 um wide with one contact bar at each end, and the loads, XRC and XRE carry at most 2.5 mA, at -40 C.
+The SG13G2 Process Specification (section 2.7) gives rsil no current rating of its own and says that it is limited by the contacts. Every rsil here is 1 um wide with one contact bar at each end. XRE carries the most, the tail current plus the tail's base current: 2.56 mA at typ, -40 C and 4.2 V, and 2.26 mA at slow, -40 C and 4.2 V (the supply grid below). The loads and XRC carry a little less.
 
 ## Measured
 
-The figures below come from `signoff run signoff/ecl.toml` on the extracted latch (Magic's wiring capacitance, 50.8 fF in all), with VB from the stand-in that the benches describe. The supply current is the tail current, because the latch has no follower.
+The figures below come from `signoff run signoff/ecl.toml` on commit 11c1b19, on the extracted latch (Magic's wiring capacitance, 50.8 fF in all), with VB from the stand-in that the benches describe. Its report is build/signoff/ecl/report.json, with the run values in build/signoff/ecl/spec/values.csv. The supply current is the tail current, because the latch has no follower.
 
 | Figure | typ | slow | Limit |
 |---|---|---|---|
-| Swing at -40, 27, 125 C (V) | 0.295, 0.297, 0.298 | 0.291, 0.293, 0.293 | 0.25 to 0.35 |
-| Tail current at -40, 27, 125 C (mA) | 2.53, 2.02, 1.56 | 2.21, 1.77, 1.36 | |
+| Swing at -40, 27, 125 C (V) | 0.295, 0.297, 0.297 | 0.291, 0.292, 0.291 | 0.25 to 0.35 |
+| Tail current at -40, 27, 125 C (mA) | 2.53, 2.02, 1.56 | 2.21, 1.77, 1.36 | 1.9 to 2.1 at typ and 27 C |
 | Greatest Vce, any device, 3.8 and 4.2 V (V) | 1.43 | 1.40 | 1.6 at most |
-| Least base current of a device carrying 10 uA or more (uA) | 3.05 | 4.45 | 0 at least |
-| True-to-complement skew at 20 GHz (ps) | 0.54 | 0.50 | 2.0 at most |
-| Skew under mismatch, 3 sigma of 30 samples (ps) | 1.13 | | 3.0 at most |
+| Least base current of a device carrying 10 uA or more (uA) | 3.05 | 4.46 | 0 at least |
+| Skew, rising and falling Q (ps) | -0.53, 0.49 | 0.52, -0.35 | 2.0 at most |
+| Skew under mismatch, mean and 3 sigma of 30 samples (ps) | -2.03 to 1.75 | | 3.0 at most |
 | Area (um2) | 725.76 | | |
 
-The swing and tail current are read at the corner's own supply (4.0 V typ, 3.8 V slow), the Vce and base current over 3.8 and 4.2 V and -40 to 125 C. The skew bench loads each output with 10 fF and the clock input of a div2_noef (two clock pairs on 2 mA tails).
+Each swing is the least of four: Q and QN in the track states and in the hold states. The swing and tail current are read at the corner's own supply (4.0 V typ, 3.8 V slow), the Vce and base current over 3.8 and 4.2 V and -40 to 125 C.
+
+The skew bench clocks the latch at 20 GHz and loads each output with 10 fF and the clock input of a div2_noef (two clock pairs on 2 mA tails). Skew is the Q crossing minus the QN crossing, at the mid level of the measured cycle, and keeps its sign. The bench stops with an error, and prints no skew, when an edge is missing, an output swings under 0.25 V in the measured cycle, or Q differs from the expected toggle sequence before any rising clock edge from 100 ps on. The skew rows take one value a run, so the bench reports the edge of larger magnitude with its sign (skew_ps) beside both edges (skew_rise_ps and skew_fall_ps). Under mismatch that figure jumps between the two edges, which adds their systematic difference to the spread, so the 3 sigma above is larger than that of either edge alone.
+
+## DC convergence over supply and temperature
+
+The DC bench was run on the extracted latch over a grid of 130 points at both corners: -40 to 125 C in 15 C steps with 105 C added, and 3.8 to 4.2 V in 0.1 V steps. The command was `signoff sim signoff/ecl.toml ecl_latch_noef_dc --out build/grid --at temp=-40,-25,-10,5,20,35,50,65,80,95,105,110,125 --at vdd=3.8,3.9,4.0,4.1,4.2` on commit 11c1b19, and its report is build/grid/spec/table.md. Every point converged and every one of the six states held, with no error from the bench.
+
+| Corner | Points | Greatest Vce (V) | Least base current (uA) | Swing (V) | Tail current (mA) |
+|---|---|---|---|---|---|
+| typ | 65 | 1.43 | 3.05 | 0.292 to 0.301 | 1.55 to 2.56 |
+| slow | 65 | 1.40 | 4.46 | 0.291 to 0.298 | 1.36 to 2.25 |
+
+Before the bench's options were fixed, slow at 80 C and 4.1 V did not converge (singular matrix at the thermal node of one XRC piece). The kit's rsil subcircuit leaves the thermal node of its r3_cmc resistor unconnected while self-heating is off, so the bench puts a 1 Tohm shunt (`.option rshunt=1e12`) on every node. The kit's npn13G2 still sends the operating points from 65 C up through gmin stepping, which then converges.
 
 ## Headroom
 
-The DC bench benches/ecl_latch_noef_dc.sp sets the latch into four states (forced by .ic and released for 1 ns) and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. The on device of a level is the one that carries the current. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased.
+The DC bench benches/ecl_latch_noef_dc.sp sets the latch into six states and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. A state is forced by .ic and released for 1 ns, then run again with .ic at the levels where it settled, because device heating does not settle within 1 ns. Each track state starts from the value opposite to D, so tracking is shown by a transition, and the hold states keep both values with D at either level. The bench stops with an error if Q is not the value that the state names, or if any stack level has other than exactly one device carrying 10 uA or more. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased. The table below was made from the runs of `signoff run signoff/ecl.toml` on commit 11c1b19 (build/signoff/ecl/spec/ecl_latch_noef_dc), where the columns at the corner's own supply come from the swing row's runs.
 
 <!-- headroom table: generated, do not edit -->
 Corner typ, greatest Vce / least Vcb in V:
 
-| Level | Device | -40 C, 3.8 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4.2 V |
-|---|---|---|---|---|---|---|---|
-| data and hold pairs | on | 0.70 / -0.29 | 0.70 / -0.30 | 0.63 / -0.29 | 0.63 / -0.30 | 0.54 / -0.30 | 0.53 / -0.30 |
-| data and hold pairs | off | 0.99 / -0.29 | 1.00 / -0.30 | 0.93 / -0.29 | 0.93 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 |
-| clock pair | on | 0.96 / -0.03 | 0.96 / -0.03 | 0.91 / -0.01 | 0.91 / -0.02 | 0.84 / 0.01 | 0.84 / 0.01 |
-| clock pair | off | 1.26 / 0.56 | 1.26 / 0.56 | 1.21 / 0.58 | 1.21 / 0.58 | 1.14 / 0.60 | 1.14 / 0.60 |
-| tail | on | 0.79 / -0.20 | 1.16 / 0.17 | 0.89 / -0.04 | 1.27 / 0.35 | 1.05 / 0.22 | 1.43 / 0.61 |
+| Level | Device | -40 C, 3.8 V | -40 C, 4 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4 V | 125 C, 4.2 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| data and hold pairs | on | 0.70 / -0.29 | 0.70 / -0.30 | 0.70 / -0.30 | 0.63 / -0.29 | 0.63 / -0.30 | 0.63 / -0.30 | 0.54 / -0.30 | 0.54 / -0.30 | 0.53 / -0.30 |
+| data and hold pairs | off | 0.99 / -0.29 | 0.99 / -0.30 | 1.00 / -0.30 | 0.93 / -0.29 | 0.93 / -0.30 | 0.93 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 |
+| clock pair | on | 0.96 / -0.03 | 0.96 / -0.03 | 0.96 / -0.03 | 0.91 / -0.01 | 0.91 / -0.01 | 0.91 / -0.02 | 0.84 / 0.01 | 0.84 / 0.01 | 0.84 / 0.01 |
+| clock pair | off | 1.26 / 0.56 | 1.26 / 0.56 | 1.26 / 0.56 | 1.21 / 0.58 | 1.21 / 0.58 | 1.21 / 0.58 | 1.14 / 0.60 | 1.14 / 0.60 | 1.14 / 0.60 |
+| tail | on | 0.79 / -0.20 | 0.97 / -0.02 | 1.16 / 0.17 | 0.89 / -0.04 | 1.08 / 0.16 | 1.27 / 0.35 | 1.05 / 0.22 | 1.24 / 0.41 | 1.43 / 0.61 |
 
 Corner slow, greatest Vce / least Vcb in V:
 
@@ -74,10 +89,12 @@ Corner slow, greatest Vce / least Vcb in V:
 
 | State | Inputs and stored value |
 |---|---|
-| track1 | CLK and D high, so Q is high |
-| track0 | CLK high and D low, so Q is low |
-| hold1d1 | CLK low and D high, with Q held high |
-| hold1d0 | CLK and D low, with Q held high |
+| track1 | CLK high, D high, Q preset low and driven high |
+| track0 | CLK high, D low, Q preset high and driven low |
+| hold1d1 | CLK low, D high, Q held high |
+| hold1d0 | CLK low, D low, Q held high |
+| hold0d1 | CLK low, D high, Q held low |
+| hold0d0 | CLK low, D low, Q held low |
 
 Devices carrying under 10 uA count as off. Made by `python -m ithaca headroom ecl_latch_noef` from the ecl_latch_noef_dc runs in build/signoff/ecl, which `signoff run signoff/ecl.toml` makes on the extracted netlist.
 <!-- end of headroom table -->
