@@ -11,7 +11,7 @@ The unit run is one transient of the extracted ecl_latch_noef, the deck ``benche
 Stage table
 -----------
 
-The times are those that ``.ci/run`` printed on a clean clone of main, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef as the only finished cell.
+The times are those that ``.ci/run`` printed on a clean clone of main at commit 754db0a, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef as the only finished cell.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,19 @@ The times are those that ``.ci/run`` printed on a clean clone of main, pinned to
      - 1.0 s
      - the unit above, one thread
    * - install
-     - 1 s
+     - 2 s
      - pytest from PyPI, tool check
    * - unit tests
-     - 11 s
-     - pytest, with three KLayout runs and four ngspice runs of the benches
+     - 44 s
+     - pytest, with 20 KLayout runs of the build tests and 26 ngspice runs of the bench tests
    * - cell build
-     - 3 s
+     - 2 s
      - one KLayout macro run
    * - signoff run
-     - 46 s
-     - drc, abutment, lvs, pex, lef, logic, the DC bench at 18 points, the transient at 2 corners and 30 mismatch samples, and 2 faults
+     - 55 s
+     - drc, abutment, lvs, pex, lef, logic, the DC bench (six states, each run twice) at 18 points, the transient at 2 corners and 30 mismatch samples, and 3 faults
    * - Total
-     - 61 s
+     - 103 s
      -
 
 Liberty, the routed block and the divider studies are not built yet, so their stages are still missing from the table (pending ``ithaca:budget:ci_time``).
