@@ -39,7 +39,8 @@ Xdut d dn clk clkn q qn vcc vee vb ecl_latch_noef
 
 * The kit's rsil leaves the thermal node of its r3_cmc resistor unconnected while
 * self-heating is off, and that node made the matrix singular at slow, 80 C and
-* 4.1 V. A 1 Tohm shunt on every node gives it a DC path and moves no figure.
+* 4.1 V. A 1 Tohm shunt on every node gives it a DC path, and the figures at typ
+* and 27 C stayed the same to every printed digit.
 .option rshunt=1e12
 
 .control
