@@ -37,12 +37,6 @@ Xdut d dn clk clkn q qn vcc vee vb ecl_latch_noef
 * each state is run a second time, forced to the levels where the first settled.
 .ic v(q)={vdd - qdrop} v(qn)={vdd - qndrop}
 
-* The kit's rsil leaves the thermal node of its r3_cmc resistor unconnected while
-* self-heating is off, and that node made the matrix singular at slow, 80 C and
-* 4.1 V. A 1 Tohm shunt on every node gives it a DC path, and the figures at typ
-* and 27 C stayed the same to every printed digit.
-.option rshunt=1e12
-
 .control
 set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt )
 set states = ( track1 track0 hold1d1 hold1d0 hold0d1 hold0d0 )

@@ -124,7 +124,7 @@ The landed ecl_latch_noef was measured on a clean clone and on its extracted net
      - Six states, each track state preset to the opposite of D, and an error unless exactly one device of each level carries 10 uA or more by magnitude. Tests ``test_hold_pair_that_stores_only_a_one_stops_the_dc_bench``, ``test_hold_pair_that_stores_only_a_zero_stops_the_dc_bench``, ``test_dead_latch_stops_the_dc_bench`` and ``test_track_state_that_does_not_move_stops_the_dc_bench``.
    * - 4
      - An operating point of the extracted latch did not converge at one supply and temperature point.
-     - The kit's rsil leaves its resistor's thermal node unconnected, and the DC bench now shunts every node with 1 Tohm. The 130-point grid of the datasheet converges and holds every state at both corners. The same grid without the shunt failed at slow, 80 C and 4.1 V, with a singular matrix at that node.
+     - The kit's rsil leaves its resistor's thermal node unconnected, and every simulation now shunts every node with 1 Tohm through the [spice] options of the signoff configuration. The 130-point grid of the datasheet converges and holds every state at both corners. The same grid without the shunt failed at slow, 80 C and 4.1 V, with a singular matrix at that node.
    * - 5
      - The bench tests compared the DC deck with its own figures, so a slip in a device's nets passed.
      - One check per figure kind against a single-device run or a hand calculation at typ and 27 C: ``test_off_data_device_vce_is_the_vbe_of_its_on_partner``, ``test_tail_vce_against_the_hand_calculation``, ``test_on_device_base_current_is_ic_over_beta`` and ``test_skew_against_a_second_measurement``. The first of these showed that device heating had not settled within the 1 ns transient (4.7 mV of Vbe in the off data device's Vce), and the bench now runs each state twice. The tail's emitter taken at TC fails two of them.

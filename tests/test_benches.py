@@ -2,6 +2,7 @@ import os
 import re
 import shutil
 import subprocess
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -31,11 +32,19 @@ def run_text(folder, name, text):
     return done.returncode, output, figures
 
 
+def spice_lines():
+    """What signoff's [spice] section adds to every simulation."""
+    with open(ROOT / "signoff" / "ecl.toml", "rb") as handle:
+        spice = tomllib.load(handle)["spice"]
+    lines = [f".include {ROOT / path}" for path in spice["include"]]
+    return "\n".join(lines + [f".option {spice['options']}"])
+
+
 def run_deck(folder, deck, schematic=SCHEMATIC, change=()):
     """Run a bench as signoff would with the schematic, after text changes (old, new)."""
     text = (ROOT / "benches" / deck).read_text()
     include = ".include ../cells/ecl_latch_noef/ecl_latch_noef.spice"
-    text = text.replace(include, f".include {schematic}\n.include {ROOT / 'benches' / 'vb_stand_in.sp'}")
+    text = text.replace(include, f".include {schematic}\n{spice_lines()}")
     for old, new in change:
         assert old in text, old
         text = text.replace(old, new)

@@ -60,7 +60,7 @@ The DC bench was run on the extracted latch over a grid of 130 points at both co
 | typ | 65 | 1.43 | 3.05 | 0.292 to 0.301 | 1.55 to 2.56 |
 | slow | 65 | 1.40 | 4.46 | 0.291 to 0.298 | 1.36 to 2.25 |
 
-Before the bench's options were fixed, slow at 80 C and 4.1 V did not converge (singular matrix at the thermal node of one XRC piece). The kit's rsil subcircuit leaves the thermal node of its r3_cmc resistor unconnected while self-heating is off, so the bench puts a 1 Tohm shunt (`.option rshunt=1e12`) on every node. The kit's npn13G2 still sends the operating points from 65 C up through gmin stepping, which then converges.
+Without a shunt, slow at 80 C and 4.1 V did not converge (singular matrix at the thermal node of one XRC piece). The kit's rsil subcircuit leaves the thermal node of its r3_cmc resistor unconnected while self-heating is off, so every simulation puts a 1 Tohm shunt on every node (`options = "rshunt=1e12"` in the [spice] section of signoff/ecl.toml). The grid above had the shunt in the DC bench itself, and `signoff sim` with the [spice] option converged at that point too. The kit's npn13G2 still sends the operating points from 65 C up through gmin stepping, which then converges.
 
 ## Headroom
 
