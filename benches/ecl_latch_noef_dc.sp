@@ -1,10 +1,9 @@
 ecl_latch_noef DC bench: headroom, base current, swing and tail current in six states
-* VB comes from the stand-in in vb_stand_in.sp, which signoff includes in every
-* simulation through [spice] include, until bias_tail is drawn.
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
+.include ../cells/bias_tail/bias_tail.spice
 
 .param vdd=4.0 swing=0.3
 .param dsel=1 csel=1 qdrop=0 qndrop=0.3
@@ -13,7 +12,7 @@ ecl_latch_noef DC bench: headroom, base current, swing and tail current in six s
 VCC vcc 0 {vdd}
 VEE vee 0 0
 
-XVB vcc vb vee vb_stand_in
+XVB vcc vee vb bias_tail
 
 * data at level T
 VD d 0 {vdd - swing*(1-dsel)}

@@ -1,16 +1,16 @@
 ecl_latch_noef transient bench: true-to-complement skew at 20 GHz
-* VB comes from the stand-in in vb_stand_in.sp (a [spice] include of signoff)
 
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .include ../cells/ecl_latch_noef/ecl_latch_noef.spice
+.include ../cells/bias_tail/bias_tail.spice
 
 .param vdd=4.0 swing=0.3 period=50p edge=10p
 
 VCC vcc 0 {vdd}
 VEE vee 0 0
 
-XVB vcc vb vee vb_stand_in
+XVB vcc vee vb bias_tail
 
 * clock at level M through followers, D at level T changing while the clock is low
 VCT clkt 0 pulse({vdd-swing} {vdd} 0 {edge} {edge} {period/2-edge} {period})

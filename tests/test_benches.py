@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2"
 SCHEMATIC = ROOT / "cells" / "ecl_latch_noef" / "ecl_latch_noef.spice"
+BIAS = ROOT / "cells" / "bias_tail" / "bias_tail.spice"
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 VCC = 4.0
 
@@ -36,7 +37,7 @@ def spice_lines():
     """What signoff's [spice] section adds to every simulation."""
     with open(ROOT / "signoff" / "ecl.toml", "rb") as handle:
         spice = tomllib.load(handle)["spice"]
-    lines = [f".include {ROOT / path}" for path in spice["include"]]
+    lines = [f".include {ROOT / path}" for path in spice.get("include", [])]
     return "\n".join(lines + [f".option {spice['options']}"])
 
 
@@ -45,6 +46,7 @@ def run_deck(folder, deck, schematic=SCHEMATIC, change=()):
     text = (ROOT / "benches" / deck).read_text()
     include = ".include ../cells/ecl_latch_noef/ecl_latch_noef.spice"
     text = text.replace(include, f".include {schematic}\n{spice_lines()}")
+    text = text.replace(".include ../cells/bias_tail/bias_tail.spice", f".include {BIAS}")
     for old, new in change:
         assert old in text, old
         text = text.replace(old, new)
