@@ -88,12 +88,24 @@ let ib[6] = @q.xload.xq3.qnpn13g2[ib]
 let ic[7] = @q.xload.xqb.qnpn13g2[ic]
 let ib[7] = @q.xload.xqb.qnpn13g2[ib]
 
-* Every device of the reference conducts in its one working state; a core that
-* stayed off or a replica that saturated would show here.
+* Every device of the reference conducts in its one working state, and the replica
+* runs near the tail's current. A reference with no start-up path can rest in a
+* state fed by the follower's avalanche current, with every device on but the
+* replica near 10 uA, so the replica's own current is checked too.
 let off = ic lt 10e-6
 let count = 8 * mean(off)
 if count ne 0
   echo "Error: $&count devices of bias_tail carry under 10 uA, so the reference is not in its working state"
+  quit 1
+end
+let replica = ic[2] * 1e3
+let replica_load = ic[6] * 1e3
+if replica lt 0.5
+  echo "Error: the replica carries $&replica mA, so the reference is not in its working state"
+  quit 1
+end
+if replica_load lt 0.5
+  echo "Error: the loaded cell's replica carries $&replica_load mA, so it is not in its working state"
   quit 1
 end
 

@@ -13,8 +13,9 @@ START_NAMES = ("time", "itail")
 START_ROWS = 500
 SETTLE_WINDOW = 300e-9
 SETTLE_TOLERANCE = 0.002
-# A bias that never started settles near zero, far under any unit tail
-LEAST_TAIL_MA = 0.1
+# A bias that never started settles near zero, and one held by leakage or avalanche
+# in a wrong state stays far under the 1.3 mA least of any corner
+LEAST_TAIL_MA = 0.5
 
 # Load bench
 LOAD_FILE = "load.txt"

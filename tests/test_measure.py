@@ -26,11 +26,11 @@ def wrdata(path, rows, header=" time            itail          "):
     return path
 
 
-def start_rows(count=600, dead=False):
-    # 2 ns steps: off until 100 ns, 2.6 mA until 200 ns, then 2.5 mA
+def start_rows(count=600, dead=False, final=2.5):
+    # 2 ns steps: off until 100 ns, 2.6 mA until 200 ns, then the final value
     rows = []
     for index in range(count):
-        value = 0.0 if dead or index < 50 else 2.6 if index < 100 else 2.5
+        value = 0.0 if dead or index < 50 else 2.6 if index < 100 else final
         rows.append((index * 2e-9, value))
     return rows
 
@@ -191,7 +191,8 @@ def test_start_reads_the_signoff_folder(tmp_path, capsys, monkeypatch):
 
 @pytest.mark.parametrize("rows, message", [
     (start_rows(count=499), "499 rows, expected at least 500"),
-    (start_rows(dead=True), "itail: the final value 0 is under 0.1"),
+    (start_rows(dead=True), "itail: the final value 0 is under 0.5"),
+    (start_rows(final=0.49), "itail: the final value 0.49 is under 0.5"),
     (start_rows()[:-1] + [(599 * 2e-9, 2.6)], "itail: the signal is 2.5 at 1196 ns"),
 ])
 def test_start_fails_on_bad_runs(tmp_path, capsys, rows, message):

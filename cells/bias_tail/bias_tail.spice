@@ -51,6 +51,14 @@ XRC3A c3 rc3_1 VEE rsil w=0.5e-6 l=17.51e-6
 XRC3B rc3_1 k3 VEE rsil w=0.5e-6 l=17.51e-6
 XQ3 k3 n2 VEE VEE npn13G2 Nx=1
 
+* Miller capacitance across the replica, the junctions of four npn13G2 with collector
+* and emitter on k3 (about 160 fF), which sets the loop's dominant pole near 1 GHz;
+* without it the rail rings at 7 to 12 GHz
+XQM1 k3 n2 k3 VEE npn13G2 Nx=10
+XQM2 k3 n2 k3 VEE npn13G2 Nx=10
+XQM3 k3 n2 k3 VEE npn13G2 Nx=10
+XQM4 k3 n2 k3 VEE npn13G2 Nx=10
+
 * beta-helper follower onto the rail, with its collector rsil
 XRCBA VCC rcb_1 VEE rsil w=0.5e-6 l=19.22e-6
 XRCBB rcb_1 rcb_2 VEE rsil w=0.5e-6 l=19.22e-6
