@@ -106,6 +106,41 @@ def swing_loss(single, loaded):
     return 100 * max(abs(1 - current / single) for current in loaded)
 
 
+def phase_margin(frequencies, real, imag):
+    """Unity-gain frequency and phase margin in degrees of a loop gain given as its return ratio."""
+    if not frequencies or not len(frequencies) == len(real) == len(imag):
+        raise MeasureError(f"{len(frequencies)} frequencies, {len(real)} real and {len(imag)} imaginary parts")
+    for value in [*frequencies, *real, *imag]:
+        if not math.isfinite(value):
+            raise MeasureError(f"the loop gain holds {value}, not a finite number")
+    if any(high <= low for low, high in zip(frequencies, frequencies[1:])):
+        raise MeasureError("the frequencies do not increase")
+
+    magnitude = [math.hypot(x, y) for x, y in zip(real, imag)]
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain starts at {magnitude[0]:g}, which is no loop to judge")
+    if real[0] <= 0:
+        raise MeasureError(f"the loop gain starts at a phase of {math.degrees(math.atan2(imag[0], real[0])):g} degrees, "
+                           "so the feedback is not negative")
+
+    # The return ratio starts near 0 degrees, so the margin is 180 degrees less the lag at unity
+    lag = [-math.degrees(math.atan2(imag[0], real[0]))]
+    for index in range(1, len(real)):
+        step = -math.degrees(math.atan2(imag[index], real[index])) - lag[-1]
+        step -= 360 * round(step / 360)
+        lag.append(lag[-1] + step)
+
+    for index in range(1, len(magnitude)):
+        if magnitude[index] <= 1 < magnitude[index - 1]:
+            # interpolate in log frequency and log magnitude
+            share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+            unity = math.exp(math.log(frequencies[index - 1])
+                             + share * (math.log(frequencies[index]) - math.log(frequencies[index - 1])))
+            crossing = lag[index - 1] + share * (lag[index] - lag[index - 1])
+            return unity, 180 - crossing
+    raise MeasureError(f"the loop gain stays above unity up to {frequencies[-1]:g} Hz")
+
+
 def read_load(path):
     """The single and loaded tail currents of a load bench run, in mA."""
     path = Path(path)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ithaca.measure import MeasureError, main, read_wrdata, settled, swing_loss
+from ithaca.measure import MeasureError, main, phase_margin, read_wrdata, settled, swing_loss
 
 WINDOW = 300e-9
 TOLERANCE = 0.002
@@ -251,3 +251,60 @@ def test_module_entry(tmp_path):
                             capture_output=True, text=True, env=environment)
     assert result.returncode == 1
     assert result.stdout == f"Error: {tmp_path / 'load.txt'}: no such file\n"
+
+
+# Phase margin
+
+def loop(poles, gain, frequencies):
+    real, imag = [], []
+    for frequency in frequencies:
+        value = complex(gain)
+        for pole in poles:
+            value /= 1 + 1j * frequency / pole
+        real.append(value.real)
+        imag.append(value.imag)
+    return real, imag
+
+
+SWEEP = [10 ** (5 + index / 100) for index in range(701)]
+
+
+def test_single_pole_has_ninety_degrees():
+    # 100 / (1 + jf/1 MHz) crosses unity at 99.995 MHz, where the lag is atan(99.995) = 89.43 degrees
+    unity, margin = phase_margin(SWEEP, *loop([1e6], 100, SWEEP))
+    assert unity == pytest.approx(99.995e6, rel=1e-3)
+    assert margin == pytest.approx(180 - 89.427, abs=0.05)
+
+
+def test_two_poles_by_hand():
+    # 100 / ((1 + jf/1 MHz)(1 + jf/100 MHz)): |T| = 1 at 78.6 MHz, lag 89.27 + 38.17 = 127.4 degrees
+    unity, margin = phase_margin(SWEEP, *loop([1e6, 1e8], 100, SWEEP))
+    assert unity == pytest.approx(78.6e6, rel=5e-3)
+    assert margin == pytest.approx(52.6, abs=0.3)
+
+
+def test_third_pole_takes_the_phase_past_180_degrees():
+    # three poles at 10 MHz with a gain of 100 cross unity where the lag is over 180 degrees
+    unity, margin = phase_margin(SWEEP, *loop([1e7, 1e7, 1e7], 100, SWEEP))
+    assert margin < 0
+
+
+def test_loop_that_never_crosses_unity_fails():
+    with pytest.raises(MeasureError, match="stays above unity"):
+        phase_margin(SWEEP[:100], *loop([1e6], 100, SWEEP[:100]))
+
+
+@pytest.mark.parametrize("real, imag, message", [
+    ([0.5, 0.2], [0.0, -0.1], "starts at 0.5"),
+    ([-10.0, -1.0], [0.0, 0.1], "not negative"),
+    ([10.0, float("nan")], [0.0, 0.0], "not a finite number"),
+    ([10.0], [0.0, 0.0], "1 real and 2 imaginary"),
+])
+def test_garbled_loop_gain_fails(real, imag, message):
+    with pytest.raises(MeasureError, match=message):
+        phase_margin([1e6, 2e6][:max(len(real), len(imag))], real, imag)
+
+
+def test_frequencies_that_do_not_increase_fail():
+    with pytest.raises(MeasureError, match="do not increase"):
+        phase_margin([1e6, 1e6], [10.0, 0.5], [0.0, -0.5])
