@@ -144,13 +144,15 @@ module Ithaca
       pin(net, "Metal2", x - PIN_WIDTH / 2.0, bottom, x + PIN_WIDTH / 2.0, top)
     end
 
-    # Place a kit PCell at (x, y) um; mirror flips it about its own x axis
-    def device(name, pcell, params, x, y, mirror: false)
+    # Place a kit PCell at (x, y) um; mirror flips it about its own x axis, and rotation then
+    # turns it anticlockwise by that many degrees
+    def device(name, pcell, params, x, y, mirror: false, rotation: 0)
       raise "device #{name} is placed twice" if @devices[name]
+      raise "device #{name}: rotation #{rotation} is not a multiple of 90" unless [0, 90, 180, 270].include?(rotation)
       master = @layout.create_cell(pcell, LIBRARY, params)
       raise "#{LIBRARY} has no PCell #{pcell}, so #{name} can't be made" unless master
       raise "the #{pcell} PCell for #{name} came out empty (#{params})" if master.bbox.empty?
-      trans = RBA::Trans.new(mirror ? RBA::Trans::M0 : RBA::Trans::R0, nm(x), nm(y))
+      trans = RBA::Trans.new(rotation / 90, mirror, nm(x), nm(y))
       instance = @top.insert(RBA::CellInstArray.new(master.cell_index, trans))
       @devices[name] = Device.new(name, instance, terminals_of(master, trans))
     end
@@ -170,7 +172,8 @@ module Ithaca
     private
 
     # Terminals are the PCell's pin shapes, named by the kit's text over each (C, B, E);
-    # a resistor's two ends have no text and are named low and high
+    # a resistor's two ends have no text and are named low and high, by y and then by x,
+    # so a resistor laid on its side has low on the left
     def terminals_of(master, trans)
       texts = []
       found = master.begin_shapes_rec(layer("TEXT"))

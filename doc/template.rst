@@ -107,8 +107,8 @@ A cell macro loads the template by a path relative to its own file, builds a ``R
      - What it draws
    * - ``Row.new(name, sites)``
      - the boundary, both rails with their ties, the VB rail and the ring
-   * - ``device(name, pcell, params, x, y, mirror:)``
-     - a PCell of SG13_dev, with its terminals by name (C, B and E of an npn13G2, low and high of an rsil)
+   * - ``device(name, pcell, params, x, y, mirror:, rotation:)``
+     - a PCell of SG13_dev, with its terminals by name (C, B and E of an npn13G2, low and high of an rsil, low on the left when it lies on its side)
    * - ``rect``, ``wire``
      - plain shapes in um, snapped to the 5 nm grid
    * - ``via1``, ``via2``

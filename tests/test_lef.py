@@ -5,11 +5,12 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from ithaca import lef
 from ithaca.lef import LefError, main, write_lef, write_site_lef
 
 
 def cell_gds(path, width=0.96, height=30.24, origin=(0, 0), labels=("D", "VCC", "VEE"),
-             unlabelled_pin=False, extra=None):
+             unlabelled_pin=False, extra=None, signal_pin=True):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("tiny")
@@ -25,8 +26,9 @@ def cell_gds(path, width=0.96, height=30.24, origin=(0, 0), labels=("D", "VCC", 
         if name in labels:
             box((8, 2), 0, rail - 1, width, rail + 1)
             top.shapes(layout.layer(8, 25)).insert(db.DText(name, db.DTrans(width / 2, rail)))
-    box((10, 0), 0.35, 5, 0.61, 7)
-    box((10, 2), 0.35, 5, 0.61, 7)
+    if signal_pin:
+        box((10, 0), 0.35, 5, 0.61, 7)
+        box((10, 2), 0.35, 5, 0.61, 7)
     if "D" in labels:
         top.shapes(layout.layer(10, 25)).insert(db.DText("D", db.DTrans(0.48, 6)))
     if unlabelled_pin:
@@ -197,3 +199,31 @@ def test_label_on_the_edge_of_a_pin_shape_counts(tmp_path):
 def test_unknown_pin_name_fails(tmp_path):
     with pytest.raises(LefError, match="no direction for: SEL"):
         lef_of(tmp_path, labels=("VCC", "VEE"), extra=label("SEL", 0.48, 6))
+
+
+def vb_rail(layout, top):
+    for datatype in (0, 2):
+        top.shapes(layout.layer(30, datatype)).insert(db.DBox(0, 14.82, 0.96, 15.42))
+    top.shapes(layout.layer(30, 25)).insert(db.DText("VB", db.DTrans(0.48, 15.12)))
+
+
+def test_vb_of_a_logic_cell_is_an_input(tmp_path):
+    assert "PIN VB\n    DIRECTION INPUT ;" in lef_of(tmp_path, extra=vb_rail)
+
+
+def test_cell_with_only_rails_fails(tmp_path):
+    with pytest.raises(LefError, match="tiny has no labelled signal pin"):
+        lef_of(tmp_path, labels=("VCC", "VEE"), signal_pin=False, extra=vb_rail)
+
+
+def test_rail_driver_needs_no_signal_pin(tmp_path, monkeypatch):
+    monkeypatch.setattr(lef, "RAIL_DRIVERS", {"tiny"})
+    text = lef_of(tmp_path, labels=("VCC", "VEE"), signal_pin=False, extra=vb_rail)
+    assert "PIN VB\n    DIRECTION OUTPUT ;\n    USE ANALOG ;" in text
+    assert "PIN D" not in text
+
+
+def test_rail_driver_without_vb_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(lef, "RAIL_DRIVERS", {"tiny"})
+    with pytest.raises(LefError, match="tiny drives VB but has no VB label"):
+        lef_of(tmp_path, labels=("VCC", "VEE"), signal_pin=False)

@@ -1,0 +1,306 @@
+# encoding: UTF-8
+# bias_tail: rsil-referenced bias that drives the VB rail of the ECL cells.
+
+load File.join(File.dirname(File.expand_path(__FILE__)), "..", "template.rb")
+
+SITES = 155
+POLY_SPACE = 0.18
+PITCH = 0.41
+VB_Y = Ithaca::VB_Y
+
+# Wire currents in mA, the operating point of the schematic at -40 C and 4.2 V with 16
+# unit tails on VB, rounded up. RBE carries 1.35 mA there and RV 0.87 mA.
+REPLICA = 2.7
+FOLLOWER = 1.6
+DIVIDER = 1.4
+FEED = 1.0
+CORRECTION = 0.9
+SMALL = 0.6
+
+# Upright rsil chains from the left ring: segments, w, l, foot of the body, starting end,
+# current, and whether the joins at foot and head grow away from the bodies. RF and RC3
+# stand higher, so their 2.7 um joins fit under their feet.
+CHAINS = [
+  ["XR1", 4, 0.5, 21.33, 1.65, "low", SMALL, [false, true]],
+  ["XRBE", 7, 1.0, 17.78, 1.65, "high", DIVIDER, [false, true]],
+  ["XR3", 1, 1.0, 14.53, 1.65, "high", SMALL, [false, true]],
+  ["XRCB", 6, 0.5, 19.22, 1.65, "high", FOLLOWER, [false, true]],
+  ["XRF", 7, 1.0, 20.00, 4.0, "high", REPLICA, [true, true]],
+  ["XRC3", 2, 0.5, 17.51, 4.0, "low", REPLICA, [true, true]]
+]
+FIRST_COLUMN = 1.3
+
+# RV and R2 lie on their sides above the transistors, from the top down, with their right
+# ends lined up. R2's first segment lies on the VB rail.
+LYING_TOP = 27.0
+LYING_RIGHT = 49.69
+
+# npn13G2 rows. Row 1 is mirrored, so that every row keeps the QM stack's 6.21 um pitch
+# and neighbours share their ring strips (npnG2.f). The stack's pSD overlaps the right
+# tie's by 0.02 um, as row 1's does the bottom tie's, because a gap under 0.31 um would
+# break pSD.b.
+STACK_LEFT = LYING_RIGHT + 0.57
+ROW_Y = [4.57, 10.33, 16.54, 22.75]
+QM_X = STACK_LEFT + 3.35
+Q2_X = STACK_LEFT - 15.4
+Q1_X = STACK_LEFT - 14.05
+QB_X = STACK_LEFT - 8.25
+Q3_X = STACK_LEFT - 2.45
+EMITTER_HALF = 0.925
+
+# trunks beside the QM stack
+N2_TRUNK = [STACK_LEFT + 0.1, STACK_LEFT + 0.7]
+K3_TRUNK = [STACK_LEFT + 1.3, STACK_LEFT + 1.9]
+
+# routing channels
+K3_X = 28.5
+K3_Y = 12.85
+N1_Y = 10.0
+C3_Y = 8.5
+C3_VIA_X = 30.1
+E2_Y = 4.57
+N2_Y = 20.0
+
+# VCC comes down from the rail on Metal3. The rail ends of every cell put a Metal2 pad
+# 1.0 um into the next row, at whatever site that cell sits, so our Metal2 stays 1.24 um
+# inside the top and bottom edges.
+RAIL_INNER = Ithaca::ROW_HEIGHT - Ithaca::RAIL_WIDTH / 2.0
+
+def metal_width(layer, milliamps)
+  rating = layer == "Metal1" ? 1.0 : 2.0
+  [(milliamps / rating).round(2), 0.3].max
+end
+
+def rsil(width, length)
+  { "w" => "#{width}u", "l" => "#{length}u" }
+end
+
+def names(prefix, count)
+  count == 1 ? [prefix] : Array.new(count) { |index| prefix + (65 + index).chr }
+end
+
+# cut block with its landings
+def vias(row, level, x, y, columns, rows)
+  cut, lower, upper = level == 1 ? %w[Via1 Metal1 Metal2] : %w[Via2 Metal2 Metal3]
+  first_x = x - (columns - 1) * PITCH / 2.0
+  first_y = y - (rows - 1) * PITCH / 2.0
+  columns.times do |column|
+    rows.times { |line| row.cut(cut, first_x + column * PITCH, first_y + line * PITCH) }
+  end
+  half_x = ((columns - 1) * PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE
+  half_y = ((rows - 1) * PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE
+  [lower, upper].each { |metal| row.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y) }
+end
+
+# Metal1 across two heads, as tall as the current needs
+def join(row, first, second, end_name, milliamps, outward)
+  a = first[end_name]
+  b = second[end_name]
+  span = [metal_width("Metal1", milliamps), a.height].max
+  left = [a.left, b.left].min
+  right = [a.right, b.right].max
+  if (end_name == "low") == outward
+    row.rect("Metal1", left, a.top - span, right, a.top)
+  else
+    row.rect("Metal1", left, a.bottom, right, a.bottom + span)
+  end
+end
+
+# rail drop onto a head pad
+def supply(row, pad, milliamps, columns, rows)
+  left, bottom, right, top = pad
+  row.rect("Metal1", left, bottom, right, top)
+  strip = [metal_width("Metal3", milliamps), (columns - 1) * PITCH + 0.29].max
+  centre = right - strip / 2.0 - 0.1
+  y = top - 0.05 - (rows * PITCH - 0.22) / 2.0
+  vias(row, 1, centre, y, columns, rows)
+  vias(row, 2, centre, y, columns, rows)
+  row.rect("Metal3", centre - strip / 2.0, y - (rows * PITCH - 0.22) / 2.0 - 0.05, centre + strip / 2.0, RAIL_INNER + 0.1)
+end
+
+row = Ithaca::Row.new("bias_tail", SITES)
+d = row.devices
+
+# upright chains
+chains = {}
+x = FIRST_COLUMN
+CHAINS.each do |prefix, count, width, length, foot|
+  chains[prefix] = names(prefix, count).map do |name|
+    row.device(name, "rsil", rsil(width, length), x, foot)
+    x += width + POLY_SPACE
+    d[name]
+  end
+end
+
+# joins, alternating ends
+CHAINS.each do |prefix, count, width, length, foot, start, milliamps, outward|
+  other = start == "low" ? "high" : "low"
+  chains[prefix].each_cons(2).with_index do |(first, second), index|
+    end_name = index.even? ? other : start
+    join(row, first, second, end_name, milliamps, outward[end_name == "low" ? 0 : 1])
+  end
+end
+
+# lying chains, RV from the top and R2 with its first segment lowest
+y = LYING_TOP
+rv = names("XRV", 15).map do |name|
+  y -= 0.5
+  row.device(name, "rsil", rsil(0.5, 21.66), LYING_RIGHT - 0.35, y, rotation: 90)
+  y -= POLY_SPACE
+  d[name]
+end
+r2 = names("XR2", 2).reverse.map do |name|
+  y -= 1.0
+  row.device(name, "rsil", rsil(1.0, 21.83), LYING_RIGHT - 0.35, y, rotation: 90)
+  y -= POLY_SPACE
+  d[name]
+end.reverse
+
+# RV joins
+reach = metal_width("Metal1", CORRECTION)
+rv.each_cons(2).with_index do |(upper, lower), index|
+  if index.even?
+    head = upper["high"]
+    row.rect("Metal1", head.right - reach, lower["high"].bottom, head.right, head.top)
+  else
+    head = upper["low"]
+    row.rect("Metal1", head.left, lower["low"].bottom, head.left + reach, head.top)
+  end
+end
+
+# R2 join
+head = r2[1]["low"]
+row.rect("Metal1", head.left, r2[0]["low"].bottom, head.left + metal_width("Metal1", FEED) + 0.1, head.top)
+
+# transistors
+row.device("XQ2", "npn13G2", { "Nx" => 8 }, Q2_X, ROW_Y[0], mirror: true)
+row.device("XQ1", "npn13G2", { "Nx" => 1 }, Q1_X, ROW_Y[1])
+row.device("XQB", "npn13G2", { "Nx" => 1 }, QB_X, ROW_Y[1])
+row.device("XQ3", "npn13G2", { "Nx" => 1 }, Q3_X, ROW_Y[1])
+qm = %w[XQM1 XQM2 XQM3 XQM4].each_with_index.map do |name, index|
+  row.device(name, "npn13G2", { "Nx" => 10 }, QM_X, ROW_Y[index], mirror: index.zero?)
+end
+
+# VCC
+head = chains["XRCB"].first["high"]
+supply(row, [head.right - 1.34, head.bottom, head.right, head.bottom + 0.96], FOLLOWER, 2, 2)
+head = chains["XRF"].first["high"]
+supply(row, [head.right - 2.82, head.bottom, head.right, head.bottom + 2.73], REPLICA, 3, 3)
+head = rv.first["low"]
+supply(row, [head.left, head.bottom, head.left + 1.1, head.bottom + 1.28], CORRECTION, 2, 2)
+
+# VEE
+foot = chains["XRBE"].last["low"]
+row.rect("Metal1", foot.left, Ithaca::RAIL_WIDTH / 2.0 - 0.1, d["XR3"]["low"].right, foot.top)
+
+# VB from R1
+foot = chains["XR1"].first["low"]
+row.rect("Metal1", foot.left, foot.bottom, foot.right, foot.bottom + 0.98)
+vias(row, 1, foot.center.x, foot.bottom + 0.49, 1, 2)
+row.rect("Metal2", foot.left, foot.bottom + 0.1, foot.right, VB_Y + 0.15)
+vias(row, 2, foot.center.x, VB_Y, 2, 1)
+
+# VB from XQB's emitter. R2 is fed by the Metal2 strip under the rail, which leaves the
+# 0.6 um rail only R1's current and the load's.
+strip = metal_width("Metal2", FOLLOWER) / 2.0
+emitter = d["XQB"]["E"]
+head = r2[0]["high"]
+row.rect("Metal2", QB_X - strip, emitter.bottom, QB_X + strip, VB_Y + 0.3)
+row.rect("Metal2", QB_X - strip, VB_Y - 0.3, head.right, VB_Y + 0.3)
+vias(row, 2, QB_X + strip + 1.0, VB_Y, 5, 1)
+row.rect("Metal1", head.right - 1.72, head.bottom - 0.74, head.right, head.top)
+vias(row, 1, head.right - 0.76, VB_Y, 4, 1)
+
+# n1
+foot = chains["XR1"].last["low"]
+base = d["XQ1"]["B"]
+collector = d["XQ1"]["C"]
+link = base.left - 0.65
+row.rect("Metal1", foot.left, foot.bottom, foot.right, N1_Y + 0.3)
+row.rect("Metal1", foot.left, N1_Y - 0.3, link + 0.3, N1_Y + 0.3)
+row.rect("Metal1", link - 0.3, base.bottom, link + 0.3, collector.top + 0.2)
+row.rect("Metal1", link, base.bottom, base.left + 0.1, base.top)
+row.rect("Metal1", link, collector.bottom, collector.right, collector.top + 0.2)
+row.wire("Metal1", Q1_X, d["XQ2"]["B"].bottom, Q1_X, base.top, 0.3)
+
+# e2
+head = d["XR3"]["high"]
+row.rect("Metal1", head.left, head.bottom, head.right, head.top + 0.45)
+vias(row, 1, head.center.x, head.top + 0.15, 2, 1)
+row.rect("Metal2", head.center.x - 0.25, E2_Y - 0.2, head.center.x + 0.25, head.top + 0.3)
+row.rect("Metal2", head.center.x - 0.25, E2_Y - 0.2, d["XQ2"]["E"].left + 0.2, E2_Y + 0.2)
+
+# c3
+foot = chains["XRF"].last["low"]
+rc3_foot = chains["XRC3"].first["low"]
+row.rect("Metal1", foot.left, foot.top - metal_width("Metal1", REPLICA), rc3_foot.right, foot.top)
+row.rect("Metal1", rc3_foot.left, foot.top, rc3_foot.right, C3_Y + 0.15)
+row.wire("Metal1", rc3_foot.left, C3_Y, C3_VIA_X + 0.2, C3_Y, 0.3)
+row.via1(C3_VIA_X, C3_Y)
+row.wire("Metal2", C3_VIA_X, C3_Y, QB_X + 0.2, C3_Y, 0.3)
+row.via1(QB_X, C3_Y)
+row.wire("Metal1", QB_X, C3_Y, QB_X, d["XQB"]["B"].top, 0.3)
+
+# k3 from RC3 to XQ3 and the QM stack
+foot = chains["XRC3"].last["low"]
+row.rect("Metal1", foot.left, foot.top - metal_width("Metal1", REPLICA), K3_X + 0.8, foot.top)
+vias(row, 1, K3_X, foot.top - 1.35, 3, 3)
+vias(row, 2, K3_X, foot.top - 1.35, 3, 3)
+row.rect("Metal3", K3_X - 0.7, foot.top - 2.63, K3_X + 0.7, K3_Y + 0.75)
+row.rect("Metal3", K3_X - 0.7, K3_Y - 0.75, K3_TRUNK[1], K3_Y + 0.75)
+collector = d["XQ3"]["C"]
+row.rect("Metal1", Q3_X - 1.4, collector.bottom, Q3_X + 1.4, K3_Y + 0.75)
+row.rect("Metal2", Q3_X - 1.4, K3_Y - 0.75, Q3_X + 1.4, K3_Y + 0.75)
+vias(row, 1, Q3_X, K3_Y, 4, 3)
+vias(row, 2, Q3_X, K3_Y, 4, 3)
+vias(row, 2, (K3_TRUNK[0] + K3_TRUNK[1]) / 2.0, K3_Y, 1, 2)
+
+# emitters of XQ3 and XQ1 onto the VEE rail
+vias(row, 2, Q3_X, ROW_Y[1], 4, 3)
+row.rect("Metal3", Q3_X - EMITTER_HALF, 0.5, Q3_X + EMITTER_HALF, d["XQ3"]["E"].top)
+vias(row, 2, Q1_X, ROW_Y[1], 2, 1)
+row.rect("Metal3", Q1_X - 0.4, 0.5, Q1_X + 0.4, ROW_Y[1] + 0.2)
+
+# kb
+head = chains["XRCB"].last["high"]
+riser = head.left + 0.7
+row.rect("Metal1", head.left, head.bottom, head.left + 1.4, head.bottom + 0.96)
+vias(row, 1, riser, head.bottom + 0.48, 2, 2)
+row.rect("Metal2", riser - 0.45, K3_Y - 0.75, riser + 0.45, head.bottom + 0.96)
+vias(row, 1, riser, K3_Y, 2, 2)
+collector = d["XQB"]["C"]
+row.rect("Metal1", riser - 0.45, K3_Y - 0.85, collector.right, K3_Y + 0.75)
+row.rect("Metal1", collector.left, collector.bottom, collector.right, K3_Y + 0.75)
+
+# n2. RBE draws its current off the pad on the heads of RV and R2, so the trunk down to
+# XQ2 carries only XQ2's.
+head = chains["XRBE"].first["high"]
+row.rect("Metal1", chains["XR1"].last["high"].left, head.bottom, head.right, head.bottom + 1.0)
+vias(row, 1, head.left + 0.14, N2_Y, 2, 2)
+vias(row, 2, head.left + 0.14, N2_Y, 2, 2)
+pad = r2[1]["high"]
+landing = pad.right - 0.8
+row.rect("Metal3", head.left, N2_Y - 0.4, landing + 0.4, N2_Y + 0.4)
+row.rect("Metal3", landing - 0.4, pad.bottom + 0.1, landing + 0.4, N2_Y + 0.4)
+vias(row, 1, landing, pad.center.y + 0.2, 2, 2)
+vias(row, 2, landing, pad.center.y + 0.2, 2, 2)
+row.rect("Metal1", pad.right - 1.36, pad.bottom, N2_TRUNK[1], rv.last["high"].top)
+row.rect("Metal1", N2_TRUNK[0], d["XQ2"]["C"].bottom, N2_TRUNK[1], qm.last["B"].top)
+collector = d["XQ2"]["C"]
+row.rect("Metal1", collector.right - 0.5, collector.top - 0.75, N2_TRUNK[1], collector.top)
+base = d["XQ3"]["B"]
+row.rect("Metal1", base.right - 0.1, base.bottom, N2_TRUNK[1], base.top)
+
+# QM stack
+row.rect("Metal2", K3_TRUNK[0], qm.first["C"].bottom, K3_TRUNK[1], qm.last["C"].top)
+qm.each do |device|
+  base = device["B"]
+  row.rect("Metal1", N2_TRUNK[0], base.bottom, base.left + 0.1, base.top)
+  collector = device["C"]
+  row.rect("Metal1", K3_TRUNK[0] + 0.06, collector.bottom, collector.left + 0.1, collector.top)
+  row.via1((K3_TRUNK[0] + K3_TRUNK[1]) / 2.0, collector.center.y)
+  emitter = device["E"]
+  row.rect("Metal2", K3_TRUNK[0], emitter.bottom, emitter.left + 0.1, emitter.top)
+end
+
+row.write($out)
