@@ -40,15 +40,21 @@ XRVN rv_13 rv_14 VEE rsil w=0.5e-6 l=21.66e-6
 XRVO rv_14 n2 VEE rsil w=0.5e-6 l=21.66e-6
 
 * replica at the tail's current density, fed from VCC, with its collector rsil
-XRFA VCC rf_1 VEE rsil w=1.0e-6 l=20.00e-6
-XRFB rf_1 rf_2 VEE rsil w=1.0e-6 l=20.00e-6
-XRFC rf_2 rf_3 VEE rsil w=1.0e-6 l=20.00e-6
-XRFD rf_3 rf_4 VEE rsil w=1.0e-6 l=20.00e-6
-XRFE rf_4 rf_5 VEE rsil w=1.0e-6 l=20.00e-6
-XRFF rf_5 rf_6 VEE rsil w=1.0e-6 l=20.00e-6
-XRFG rf_6 c3 VEE rsil w=1.0e-6 l=20.00e-6
-XRC3A c3 rc3_1 VEE rsil w=0.5e-6 l=17.51e-6
-XRC3B rc3_1 k3 VEE rsil w=0.5e-6 l=17.51e-6
+XRFA VCC rf_1 VEE rsil w=1.5e-6 l=21.00e-6
+XRFB rf_1 rf_2 VEE rsil w=1.5e-6 l=21.00e-6
+XRFC rf_2 rf_3 VEE rsil w=1.5e-6 l=21.00e-6
+XRFD rf_3 rf_4 VEE rsil w=1.5e-6 l=21.00e-6
+XRFE rf_4 rf_5 VEE rsil w=1.5e-6 l=21.00e-6
+XRFF rf_5 rf_6 VEE rsil w=1.5e-6 l=21.00e-6
+XRFG rf_6 rf_7 VEE rsil w=1.5e-6 l=21.00e-6
+XRFH rf_7 rf_8 VEE rsil w=1.5e-6 l=21.00e-6
+XRFI rf_8 rf_9 VEE rsil w=1.5e-6 l=21.00e-6
+XRFJ rf_9 c3 VEE rsil w=1.5e-6 l=21.00e-6
+XRC3A c3 rc3_1 VEE rsil w=1.5e-6 l=21.26e-6
+XRC3B rc3_1 rc3_2 VEE rsil w=1.5e-6 l=21.26e-6
+XRC3C rc3_2 rc3_3 VEE rsil w=1.5e-6 l=21.26e-6
+XRC3D rc3_3 rc3_4 VEE rsil w=1.5e-6 l=21.26e-6
+XRC3E rc3_4 k3 VEE rsil w=1.5e-6 l=21.26e-6
 XQ3 k3 n2 VEE VEE npn13G2 Nx=1
 
 * Miller capacitance across the replica, the junctions of four npn13G2 with collector
@@ -60,12 +66,17 @@ XQM3 k3 n2 k3 VEE npn13G2 Nx=10
 XQM4 k3 n2 k3 VEE npn13G2 Nx=10
 
 * beta-helper follower onto the rail, with its collector rsil
-XRCBA VCC rcb_1 VEE rsil w=0.5e-6 l=19.22e-6
-XRCBB rcb_1 rcb_2 VEE rsil w=0.5e-6 l=19.22e-6
-XRCBC rcb_2 rcb_3 VEE rsil w=0.5e-6 l=19.22e-6
-XRCBD rcb_3 rcb_4 VEE rsil w=0.5e-6 l=19.22e-6
-XRCBE rcb_4 rcb_5 VEE rsil w=0.5e-6 l=19.22e-6
-XRCBF rcb_5 kb VEE rsil w=0.5e-6 l=19.22e-6
+XRCBA VCC rcb_1 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBB rcb_1 rcb_2 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBC rcb_2 rcb_3 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBD rcb_3 rcb_4 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBE rcb_4 rcb_5 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBF rcb_5 rcb_6 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBG rcb_6 rcb_7 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBH rcb_7 rcb_8 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBI rcb_8 rcb_9 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBJ rcb_9 rcb_10 VEE rsil w=1.0e-6 l=21.08e-6
+XRCBK rcb_10 kb VEE rsil w=1.0e-6 l=21.08e-6
 XQB kb c3 VB VEE npn13G2 Nx=1
 
 .ends bias_tail
