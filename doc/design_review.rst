@@ -1,7 +1,7 @@
 Design review
 =============
 
-The architecture of the library was first read by three reviewers who had only the requirements and the architecture. One worked cases in normal operation, one at the limits and one against the power, current and CI budgets. A second reading of the architecture and the specification added four cases, and the first landed latch was then measured on a clean clone and on its extracted netlist. Each finding is kept here with its fix and the row, test or run that covers it. Where the part is not built yet, the finding names the pending row that holds it.
+The architecture of the library was first read by three reviewers who had only the requirements and the architecture. One worked cases in normal operation, one at the limits and one against the power, current and CI budgets. A second reading of the architecture and the specification added four cases, and the first landed latch was then measured on a clean clone and on its extracted netlist. The bias_tail circuit was read by one more reviewer before its layout. Each finding is kept here with its fix and the row, test or run that covers it. Where the part is not built yet, the finding names the pending row that holds it.
 
 First review
 ------------
@@ -19,7 +19,7 @@ First review
      - rsil loads move by 0.79 to 1.49 over temperature and corner, so a fixed tail current and a fixed swing can't both hold.
      - high
      - The swing is held and the tail current follows 1/rsil. The tail row spans 1.3 to 2.7 mA, with 1.9 to 2.1 mA at the typical corner.
-     - ``ecl_latch_noef_swing`` at -40, 27 and 125 C at both corners, met on the extracted latch with the VB stand-in. The joined check with the real bias waits for bias_tail (pending ``ithaca:bench:vb_stand_in``).
+     - ``ecl_latch_noef_swing`` at -40, 27 and 125 C at both corners, and ``bias_tail_unit`` and ``bias_tail_unit_typ`` over the same temperatures and both supply ends. The latch's benches take VB from a bias_tail instance, and both cells are extracted in the same run (``signoff run`` on commit 7694cdc).
    * - 2
      - The off clock device of the EF latch sees about 2 Vbe + 0.3 V, over BVCEO.
      - high
@@ -29,7 +29,7 @@ First review
      - bias_tail had no topology that works over temperature and supply.
      - medium
      - A bandgap-type reference with start-up, a replica at the tail's density and a beta-helper follower.
-     - bias_tail is not built yet (pending ``ecl:spec:bias_tail_*``).
+     - ``bias_tail_unit``, ``bias_tail_unit_typ``, ``bias_tail_vce`` and ``bias_tail_ib`` at -40, 27 and 125 C and 3.8 and 4.2 V, ``bias_tail_load`` with 16 unit tails and ``bias_tail_start`` at -40, 27 and 125 C, all at both corners on the extracted cell (``signoff run`` on commit 7694cdc). The review of bias_tail below adds the loop's stability.
    * - 4
      - A latch started at its balanced point reports no swing.
      - medium
@@ -69,7 +69,7 @@ First review
      - A V_RE made from a difference of Vbe values alone is proportional to absolute temperature.
      - high
      - V_RE is a fraction of a bandgap voltage.
-     - bias_tail is not built yet (pending ``ecl:spec:bias_tail_*``).
+     - ``bias_tail_unit`` and ``bias_tail_start`` at -40, 27 and 125 C and ``ecl_latch_noef_swing`` on the real bias, on the extracted cells (``signoff run`` on commit 7694cdc). ``test_bandgap_voltage_against_the_hand_calculation`` and ``test_v_re_against_the_hand_calculation`` compare the simulated bandgap voltage and V_RE at typ and 27 C with the hand calculation of the bias_tail datasheet.
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Each case was run as the shortest simulation that shows it, with the kit's model
    * - 1
      - With rsil loads, a held VB - Vbe can't meet the old 1.7 to 2.3 mA tail row and the swing rows together, and separate benches with ideal VB would hide it until cells and bias_tail are joined.
      - held for the old rows, already handled
-     - The specification already holds the swing and spans 1.3 to 2.7 mA. The schematic DC bench with the stand-in gave swings of 0.292 to 0.301 V and tail currents of 1.36 to 2.56 mA over both corners, -40 to 125 C and both supply ends. The joined run on bias_tail is pending as ``ithaca:bench:vb_stand_in``.
+     - The specification already holds the swing and spans 1.3 to 2.7 mA. The schematic DC bench with the stand-in gave swings of 0.292 to 0.301 V and tail currents of 1.36 to 2.56 mA over both corners, -40 to 125 C and both supply ends. The joined run on bias_tail now stands in the benches of both cells (finding 1 above).
    * - 2
      - The EF latch's off clock device stays above 1.6 V whatever the follower current, because its collector floats to the idle pair's emitter.
      - held for the old architecture, already handled
@@ -137,3 +137,41 @@ The landed ecl_latch_noef was measured on a clean clone and on its extracted net
    * - 8
      - The datasheet gave 2.5 mA as the most that an rsil carries and 415 ohm for XRC, and this page gave 400 ohm.
      - Both now come from named runs: 2.56 mA in XRE at typ, -40 C and 4.2 V, and 411 ohm at 2 mA.
+
+Review of bias_tail
+-------------------
+
+The bias_tail circuit was read before layout by one reviewer who had only the requirements, the schematic and its first simulated table, and who worked each case with the kit's models in ngspice. The findings and what was done about them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 54
+
+   * - Case
+     - Finding
+     - Severity
+     - Fix, and the test or run that covers it
+   * - 1
+     - The loop had no dominant pole. Its gain crossed unity at 10 to 32 GHz with 8 to 21 degrees of margin for a rail of 0.1 to 1 pF, and VB rang at 7 to 12 GHz after a 0.2 V step of VCC.
+     - high
+     - Four npn13G2 (Nx = 10) as junction capacitors from n2 to the replica's collector, about 160 fF, whose Miller effect sets the crossing near 1 GHz. The cell keeps to npn13G2 and rsil. On the extracted cell the margin is 85, 71 and 53 degrees with 0.1, 1 and 3 pF on VB (benches/probes/bias_tail_loop.py at commit 7694cdc). The slower loop lets a fast supply step through, which the datasheet gives. ``test_loop_has_45_degrees_of_margin`` (0.1, 1 and 3 pF on the rail, typ and 27 C, loop broken at the follower's base) and ``test_loop_without_the_miller_capacitance_rings``, which keeps the uncompensated loop under 20 degrees.
+   * - 2
+     - The first bench held the tail's collector at 2.0 V, where it ran hotter than a latch tail, so the tail current it reported was 3% above that of a real tail.
+     - medium
+     - The benches use the ecl_latch_noef tail with its collector rsil up to VCC - 1.8 V, and the cell was retuned on it.
+   * - 3
+     - Below about 3.4 V the follower saturates against RCB and the loop opens. Between 2.0 and 3.15 V the replica then carries up to 1 mA at 2.1 to 2.2 V of Vce with its base current reversed, on every power-up.
+     - medium
+     - Not fixed. It lies below the rated supply, where no row applies, and the datasheet states that bias_tail is specified from 3.8 V and that the supply must ramp through 2 to 3.4 V without dwelling there.
+   * - 4
+     - The load limit is the follower's headroom, not the loop. The swing loss stays under 1% up to 32 tails and reaches 5% near 52 at wcs, 3.8 V and 125 C.
+     - low
+     - The datasheet states 16 tails, where the follower keeps 0.46 V of Vce at slow, 3.8 V and -40 C on the extracted cell.
+   * - 5
+     - XQ1 and XQ2 have no collector rsil.
+     - low
+     - Their Vce stays between 0.7 and 0.95 V at every supply from 0 to 4.4 V, because XQ1 is a diode and XQ2's collector is held at XQ3's Vbe. The datasheet says so.
+   * - 6
+     - The supply correction term is about 84% of V_RE at typ and 27 C, so the ratio R2 / RV carries it, and RV is 0.5 um wide against R2's 1 um.
+     - low
+     - Kept. Over the kit's corners the ratio of a 0.5 um to a 1 um rsil moves by at most 0.3%, which the bias_tail rows at both corners include.

@@ -47,7 +47,7 @@ Each rail reaches as far outside the boundary as inside, once on Metal1 and once
 
 The cuts keep 0.15 um from the cell's end, so two abutted cells leave 0.30 um between their cuts. The rows of cuts are 0.48 um apart, which meets V1.b1 even where two abutted arrays read as one array of four columns (section 5.19). The array is symmetric about the edge, so a flipped row's cuts fall on ours. Eight cuts carry 3.2 mA at the kit's rating of 0.4 mA a cut, more than the few mA that a rail hands between Metal1 and Metal3 at one tie.
 
-A cell takes its supply from the rail's Metal1, or on Metal2 across the top tie when it needs VCC inside the ring (the latch's loads are fed that way).
+A cell takes its supply from the rail's Metal1, or on Metal2 or Metal3 across the top tie when it needs VCC inside the ring. Note that the rail-end Metal2 pads of the row across the shared rail reach 1.0 um into this row wherever that row's cell boundaries fall, so Metal2 that crosses the cell's top or bottom edge can meet them at spacing below M2.b in a placed block. bias_tail keeps its Metal2 1.24 um inside its edges and feeds VCC on Metal3 for that reason. The latch's load feeds cross the top edge on Metal2, and a flipped latch placed 11 sites along in the row above gave two M2.b errors of 0.04 um in the kit's deck. The abutment check lays cells end to end only, so it does not see this case, and the latch must be redrawn before the routed block.
 
 Bias rail
 ---------
@@ -68,7 +68,7 @@ Substrate ring
 
 Four ptap1 PCells ring the cell just inside the boundary. The bottom tie lies under the VEE rail, whose Metal1 ties it to VEE, and the side and top ties carry their own contacts and Metal1, joined to the bottom tie at the corners. An uncontacted strip would break LU.d1, which keeps every part of a substrate tie within 6 um of a contact (section 7.2), so the ring is contacted all round.
 
-The top tie is held below the VCC rail, so its Metal1 stays 0.35 um from the rail (M1.e, section 5.16). Anything inside that needs VCC crosses the top tie on Metal2.
+The top tie is held below the VCC rail, so its Metal1 stays 0.35 um from the rail (M1.e, section 5.16). Anything inside that needs VCC crosses the top tie on a higher metal.
 
 Inside the ring, an rsil's poly keeps 1.3 um from the boundary, which is the 0.49 um that its 0.18 um of EXTBlock needs from the ring's pSD (EXTB.c, section 5.12).
 

@@ -5,8 +5,11 @@ import sys
 
 import pytest
 
-from ithaca.measure import phase_margin, read_wrdata
+from ithaca.measure import MeasureError
 from test_benches import BIAS, ROOT, one, run_text, spice_lines
+
+sys.path.insert(0, str(ROOT / "benches" / "probes"))
+from bias_tail_loop import loop_gain  # noqa: E402
 
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -182,42 +185,6 @@ def test_start_up_still_ramping_at_the_end_is_a_failed_measurement(tmp_path):
 
 # loop stability, with the loop broken at the follower's base
 
-BREAK = ("XQB kb c3 VB VEE npn13G2 Nx=1",
-         "LBREAK c3 follower 1e3\nCINJECT inject follower 1e3\nVINJECT inject VEE dc 0 ac 1\n"
-         "XQB kb follower VB VEE npn13G2 Nx=1")
-
-
-def loop_gain(folder, rail, schematic_text):
-    path = folder / "open.spice"
-    path.write_text(schematic_text.replace(*BREAK))
-    text = f"""bias_tail loop gain
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.include {path}
-{spice_lines()}
-VCC vcc 0 4.0
-Xdut vcc 0 vb bias_tail
-XQT tc vb te 0 npn13G2 Nx=1
-XRE te 0 0 rsil w=1e-6 l=16.8e-6
-VCT tc 0 1.3
-CRAIL vb 0 {rail}
-.control
-ac dec 50 1e5 1e12
-let ratio = -v(xdut.c3) / v(xdut.follower)
-let re_t = real(ratio)
-let im_t = imag(ratio)
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt re_t im_t
-.endc
-.end
-"""
-    status, output, _ = run_text(folder, "loop.sp", text)
-    assert status == 0, output[-2000:]
-    data = read_wrdata(folder / "loop.txt", ("frequency", "re_t", "im_t"), 100)
-    return phase_margin(data["frequency"], data["re_t"], data["im_t"])
-
-
 @pytest.mark.parametrize("rail", ["0.1p", "1p", "3p"])
 def test_loop_has_45_degrees_of_margin(tmp_path, rail):
     unity, margin = loop_gain(tmp_path, rail, BIAS.read_text())
@@ -231,3 +198,9 @@ def test_loop_without_the_miller_capacitance_rings(tmp_path):
     unity, margin = loop_gain(tmp_path, "1p", text)
     assert margin < 20
     assert unity > 5e9
+
+
+def test_loop_probe_needs_the_follower(tmp_path):
+    text = BIAS.read_text().replace("XQB kb c3 VB VEE", "XQB kb c3x VB VEE")
+    with pytest.raises(MeasureError, match="found 0 follower lines"):
+        loop_gain(tmp_path, "1p", text)

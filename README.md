@@ -6,7 +6,7 @@ Every cell is a row cell on one site (ecl_site, 0.48 um x 30.24 um), so cells ab
 
 ## Status
 
-The first central cell, ecl_latch_noef, and the row template are drawn. Every row of the specification that is not met yet, and every cell not drawn yet, is listed in `signoff/pending` with its reason.
+The row template and two central cells are drawn: ecl_latch_noef and bias_tail, which holds the VB rail of every tail. Every row of the specification that is not met yet, and every cell not drawn yet, is listed in `signoff/pending` with its reason.
 
 ## Tools
 
@@ -31,6 +31,7 @@ The second command runs the unit tests, rebuilds every finished cell from its ma
 | `python3 -m ithaca build CELL ...` | runs each cell's Ruby macro and writes build/gds/CELL.gds and build/lef/CELL.lef, and with `--install` copies the LEF into lef/ |
 | `python3 -m ithaca check --drc --lvs` | runs `signoff run signoff/ecl.toml --only drc,lvs` and passes its verdict through |
 | `python3 -m ithaca headroom CELL` | writes the headroom table of a cell's datasheet from the DC bench runs of the last signoff run |
+| `python3 -m ithaca.measure start\|load [FOLDER]` | the figures of a bias_tail start-up or load run, which signoff calls after each run of those benches |
 
 `sim`, `sof`, `sens` and `lib` are not built yet.
 
@@ -41,7 +42,7 @@ The second command runs the unit tests, rebuilds every finished cell from its ma
 | cells/template.rb | the row template used by every cell macro |
 | cells/NAME/ | the cell's Ruby macro, schematic and Verilog model |
 | lef/ | LEF abstracts, generated from the GDS by ithaca/lef.py |
-| benches/ | ngspice decks that signoff runs for the specification rows, the VB stand-in they share, and in probes/ the short runs of the design review |
+| benches/ | ngspice decks that signoff runs for the specification rows, and in probes/ the short runs of the design review |
 | signoff/ | the signoff configuration, the locked specification and the pending list |
 | doc/ | template, design review, CI budget and cell datasheets |
 | tests/ | unit tests, their inputs (tests/cases) and the fault patches (tests/faults) |

@@ -35,16 +35,16 @@ The SG13G2 Process Specification (section 2.7) gives rsil no current rating of i
 
 ## Measured
 
-The figures below come from `signoff run signoff/ecl.toml` on commit 11c1b19, on the extracted latch (Magic's wiring capacitance, 50.8 fF in all), with VB from the stand-in that the benches describe. Its report is build/signoff/ecl/report.json, with the run values in build/signoff/ecl/spec/values.csv. The supply current is the tail current, because the latch has no follower.
+The figures below come from `signoff run signoff/ecl.toml` on commit 7694cdc, on the extracted latch (Magic's wiring capacitance, 50.8 fF in all), with VB from an extracted bias_tail in every bench. Its report is build/signoff/ecl/report.json, with the run values in build/signoff/ecl/spec/values.csv. The supply current is the tail current, because the latch has no follower.
 
 | Figure | typ | slow | Limit |
 |---|---|---|---|
-| Swing at -40, 27, 125 C (V) | 0.295, 0.297, 0.297 | 0.291, 0.292, 0.291 | 0.25 to 0.35 |
-| Tail current at -40, 27, 125 C (mA) | 2.53, 2.02, 1.56 | 2.21, 1.77, 1.36 | 1.9 to 2.1 at typ and 27 C |
-| Greatest Vce, any device, 3.8 and 4.2 V (V) | 1.43 | 1.40 | 1.6 at most |
-| Least base current of a device carrying 10 uA or more (uA) | 3.05 | 4.46 | 0 at least |
-| Skew, rising and falling Q (ps) | -0.53, 0.49 | 0.52, -0.35 | 2.0 at most |
-| Skew under mismatch, mean and 3 sigma of 30 samples (ps) | -2.03 to 1.75 | | 3.0 at most |
+| Swing at -40, 27, 125 C (V) | 0.290, 0.293, 0.294 | 0.290, 0.293, 0.294 | 0.25 to 0.35 |
+| Tail current at -40, 27, 125 C (mA) | 2.48, 2.00, 1.54 | 2.20, 1.78, 1.37 | 1.9 to 2.1 at typ and 27 C |
+| Greatest Vce, any device, 3.8 and 4.2 V (V) | 1.44 | 1.39 | 1.6 at most |
+| Least base current of a device carrying 10 uA or more (uA) | 2.95 | 4.43 | 0 at least |
+| Skew, rising and falling Q (ps) | -0.54, 0.49 | 0.54, -0.37 | 2.0 at most |
+| Skew under mismatch, mean and 3 sigma of 30 samples (ps) | -2.22 to 2.31 | | 3.0 at most |
 | Area (um2) | 725.76 | | |
 
 Each swing is the least of four: Q and QN in the track states and in the hold states. The swing and tail current are read at the corner's own supply (4.0 V typ, 3.8 V slow), the Vce and base current over 3.8 and 4.2 V and -40 to 125 C.
@@ -64,28 +64,28 @@ Without a shunt, slow at 80 C and 4.1 V did not converge (singular matrix at the
 
 ## Headroom
 
-The DC bench benches/ecl_latch_noef_dc.sp sets the latch into six states and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. A state is forced by .ic and released for 1 ns, then run again with .ic at the levels where it settled, because device heating does not settle within 1 ns. Each track state starts from the value opposite to D, so tracking is shown by a transition, and the hold states keep both values with D at either level. The bench stops with an error if Q is not the value that the state names, or if any stack level has other than exactly one device carrying 10 uA or more. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased. The table below was made from the runs of `signoff run signoff/ecl.toml` on commit 11c1b19 (build/signoff/ecl/spec/ecl_latch_noef_dc), where the columns at the corner's own supply come from the swing row's runs.
+The DC bench benches/ecl_latch_noef_dc.sp sets the latch into six states and reads Vce, Vcb, Ic and Ib of every npn13G2 in each. A state is forced by .ic and released for 1 ns, then run again with .ic at the levels where it settled, because device heating does not settle within 1 ns. Each track state starts from the value opposite to D, so tracking is shown by a transition, and the hold states keep both values with D at either level. The bench stops with an error if Q is not the value that the state names, or if any stack level has other than exactly one device carrying 10 uA or more. A greatest Vce below 1.6 V keeps every device under BVCEO, and the least Vcb shows how far a base-collector junction is forward biased. The table below was made from the runs of `signoff run signoff/ecl.toml` on commit 7694cdc (build/signoff/ecl/spec/ecl_latch_noef_dc), where the columns at the corner's own supply come from the swing row's runs.
 
 <!-- headroom table: generated, do not edit -->
 Corner typ, greatest Vce / least Vcb in V:
 
 | Level | Device | -40 C, 3.8 V | -40 C, 4 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4 V | 125 C, 4.2 V |
 |---|---|---|---|---|---|---|---|---|---|---|
-| data and hold pairs | on | 0.70 / -0.29 | 0.70 / -0.30 | 0.70 / -0.30 | 0.63 / -0.29 | 0.63 / -0.30 | 0.63 / -0.30 | 0.54 / -0.30 | 0.54 / -0.30 | 0.53 / -0.30 |
-| data and hold pairs | off | 0.99 / -0.29 | 0.99 / -0.30 | 1.00 / -0.30 | 0.93 / -0.29 | 0.93 / -0.30 | 0.93 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 | 0.83 / -0.30 |
-| clock pair | on | 0.96 / -0.03 | 0.96 / -0.03 | 0.96 / -0.03 | 0.91 / -0.01 | 0.91 / -0.01 | 0.91 / -0.02 | 0.84 / 0.01 | 0.84 / 0.01 | 0.84 / 0.01 |
-| clock pair | off | 1.26 / 0.56 | 1.26 / 0.56 | 1.26 / 0.56 | 1.21 / 0.58 | 1.21 / 0.58 | 1.21 / 0.58 | 1.14 / 0.60 | 1.14 / 0.60 | 1.14 / 0.60 |
-| tail | on | 0.79 / -0.20 | 0.97 / -0.02 | 1.16 / 0.17 | 0.89 / -0.04 | 1.08 / 0.16 | 1.27 / 0.35 | 1.05 / 0.22 | 1.24 / 0.41 | 1.43 / 0.61 |
+| data and hold pairs | on | 0.71 / -0.29 | 0.70 / -0.29 | 0.70 / -0.30 | 0.64 / -0.29 | 0.63 / -0.29 | 0.63 / -0.30 | 0.54 / -0.29 | 0.54 / -0.30 | 0.54 / -0.30 |
+| data and hold pairs | off | 0.99 / -0.29 | 0.99 / -0.29 | 0.99 / -0.30 | 0.93 / -0.29 | 0.93 / -0.29 | 0.93 / -0.30 | 0.83 / -0.29 | 0.83 / -0.30 | 0.83 / -0.30 |
+| clock pair | on | 0.96 / -0.03 | 0.96 / -0.03 | 0.96 / -0.03 | 0.91 / -0.01 | 0.91 / -0.01 | 0.91 / -0.01 | 0.84 / 0.01 | 0.84 / 0.01 | 0.84 / 0.01 |
+| clock pair | off | 1.26 / 0.57 | 1.26 / 0.56 | 1.26 / 0.56 | 1.21 / 0.58 | 1.21 / 0.58 | 1.21 / 0.58 | 1.14 / 0.60 | 1.14 / 0.60 | 1.14 / 0.60 |
+| tail | on | 0.81 / -0.18 | 0.99 / 0.01 | 1.17 / 0.19 | 0.90 / -0.02 | 1.09 / 0.17 | 1.28 / 0.36 | 1.06 / 0.23 | 1.25 / 0.43 | 1.44 / 0.62 |
 
 Corner slow, greatest Vce / least Vcb in V:
 
 | Level | Device | -40 C, 3.8 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4.2 V |
 |---|---|---|---|---|---|---|---|
-| data and hold pairs | on | 0.72 / -0.29 | 0.71 / -0.30 | 0.65 / -0.29 | 0.64 / -0.30 | 0.55 / -0.29 | 0.55 / -0.30 |
-| data and hold pairs | off | 1.01 / -0.29 | 1.01 / -0.30 | 0.94 / -0.29 | 0.94 / -0.30 | 0.84 / -0.29 | 0.84 / -0.30 |
-| clock pair | on | 0.98 / -0.02 | 0.98 / -0.03 | 0.93 / -0.00 | 0.93 / -0.00 | 0.86 / 0.02 | 0.86 / 0.02 |
-| clock pair | off | 1.28 / 0.57 | 1.28 / 0.57 | 1.23 / 0.59 | 1.23 / 0.59 | 1.16 / 0.62 | 1.16 / 0.61 |
-| tail | on | 0.75 / -0.25 | 1.13 / 0.13 | 0.86 / -0.08 | 1.24 / 0.31 | 1.02 / 0.18 | 1.40 / 0.57 |
+| data and hold pairs | on | 0.72 / -0.29 | 0.71 / -0.30 | 0.65 / -0.29 | 0.64 / -0.30 | 0.55 / -0.30 | 0.55 / -0.30 |
+| data and hold pairs | off | 1.01 / -0.29 | 1.01 / -0.30 | 0.94 / -0.29 | 0.94 / -0.30 | 0.84 / -0.30 | 0.84 / -0.30 |
+| clock pair | on | 0.98 / -0.02 | 0.98 / -0.03 | 0.93 / -0.00 | 0.93 / -0.01 | 0.86 / 0.02 | 0.86 / 0.02 |
+| clock pair | off | 1.28 / 0.57 | 1.28 / 0.57 | 1.23 / 0.59 | 1.23 / 0.59 | 1.16 / 0.61 | 1.16 / 0.61 |
+| tail | on | 0.76 / -0.25 | 1.11 / 0.11 | 0.85 / -0.09 | 1.22 / 0.29 | 1.01 / 0.17 | 1.39 / 0.55 |
 
 | State | Inputs and stored value |
 |---|---|

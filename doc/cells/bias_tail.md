@@ -1,0 +1,120 @@
+# bias_tail
+
+bias_tail holds the VB rail of a row segment. Every tail of the library is an npn13G2 (Nx = 1) with its base on VB and an rsil emitter resistor, so its current is V_RE / RE with V_RE = VB - Vbe, and a cell's swing is RL / RE times V_RE. bias_tail keeps V_RE near 0.25 V over -40 to 125 C and 3.8 to 4.2 V, which holds every swing near 0.30 V while the tail current follows 1/rsil (2.0 mA at typ and 27 C, about 2.5 mA at -40 C and 1.4 mA at the slow corner and 125 C).
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| VB | output | bias rail, Metal3 across the cell at y = 15.12 um, joined by abutment |
+| VCC | supply | 4.0 V nominal, 3.8 to 4.2 V |
+| VEE | ground | 0 V, substrate |
+
+The cell has no logic. Its rows on the DC and start-up benches stand in for the logic and arcs checks.
+
+## Circuit
+
+The core is a Widlar bandgap whose gain device is the replica of a tail. XQ1 runs at about 0.28 mA and XQ2, eight times its size, at about 0.45 mA, so their Vbe differ by about 50 mV, which stands across R3 as V(e2). The replica XQ3 is an Nx = 1 device at the tail's current density (1.9 mA at typ and 27 C), and its Vbe is the base voltage n2. RBE across XQ3's base and emitter makes the core a Vbe multiplier, and the follower XQB closes the loop onto VB. When VB rises, n2 rises with it, XQ3 takes more of its feed, c3 falls and XQB pulls VB back. At balance
+
+    VB = Vbe3 + V_RE,    V_RE = (R2 / RBE) VBG - (R2 / RV) (VCC - Vbe3),    VBG = Vbe3 + (RBE / R3) V(e2)
+
+VBG is the bandgap voltage, a Vbe plus a scaled difference of two Vbe values at unequal density, and R2 / RBE is the rsil fraction that takes V_RE off it. Because VB is V_RE above the Vbe of a device at the tail's density, every tail on the rail carries V_RE / RE. A difference of Vbe values alone would be proportional to absolute temperature and move every swing by a factor of 1.7 over the range.
+
+XQ3 is fed from VCC through RF, so its current moves by about 20% over the supply range, and its Vbe moves with it by about 39 ohm times the change (13 ohm of kT/qI and about 25 ohm of series resistance). That alone moved V_RE by 8% from 3.8 to 4.2 V. RV from VCC into n2 cancels it, and the second term of V_RE is that correction. Its share is large (about 0.21 V against 0.45 V for the bandgap term at typ and 27 C), so R2 and RV must stay in ratio. Both are rsil, so they do over temperature and corner.
+
+XQM1 to XQM4 are four npn13G2 (Nx = 10) used as junction capacitors from n2 to XQ3's collector, about 160 fF in all. Their Miller effect gives the loop a dominant pole, and without them the rail rang at 7 to 12 GHz (see Stability below).
+
+| Device | Value | Nets (C B E or ends) |
+|---|---|---|
+| XQ1 | npn13G2, Nx = 1, diode | n1 n1 VEE |
+| XQ2 | npn13G2, Nx = 8 | n2 n1 e2 |
+| XQ3 | npn13G2, Nx = 1, the replica | k3 n2 VEE |
+| XQB | npn13G2, Nx = 1, the follower | kb c3 VB |
+| XQM1 to XQM4 | npn13G2, Nx = 10, junction capacitors | k3 n2 k3 |
+| R1 | rsil, w = 0.5 um, 4 x 21.33 um | VB to n1 |
+| R2 | rsil, w = 1 um, 2 x 21.83 um | VB to n2 |
+| R3 | rsil, w = 1 um, 14.53 um | e2 to VEE |
+| RBE | rsil, w = 1 um, 7 x 17.78 um | n2 to VEE |
+| RV | rsil, w = 0.5 um, 15 x 21.66 um | VCC to n2 |
+| RF | rsil, w = 1.5 um, 10 x 21.0 um | VCC to c3 |
+| RC3 | rsil, w = 1.5 um, 5 x 21.26 um | c3 to k3 |
+| RCB | rsil, w = 1 um, 11 x 21.08 um | VCC to kb |
+
+RC3 and RCB are the collector resistors of the replica and the follower. They take the spare voltage, so both stay under 1.45 V of Vce over the whole range. XQ1 sits at one Vbe and XQ2's collector is held at XQ3's Vbe, so both stay between 0.7 and 0.95 V of Vce at every supply and need no collector resistor. The capacitor devices have collector and emitter on one net and carry no current.
+
+Start-up needs no extra path. RF drives XQB from the first volt of VCC, and RBE holds n2 under a Vbe until the core conducts, so there is no stable state without current. The start-up bench ramps VCC from 0 V and finds the DC current at -40, 27 and 125 C, and a reference whose RF is cut stops both benches with an error (tests in tests/test_bias_tail.py).
+
+The kit rates rsil at 2 mA per um of width (the Imax of its rsil PCell). The replica's feed and collector resistors carry up to 2.5 mA at -40 C and 4.2 V and are drawn 1.5 um wide, and the follower's collector resistor carries up to 1.5 mA at 1 um. The other resistors stay under 1.8 mA per um.
+
+## Hand calculation
+
+At typ, 27 C and 4.0 V, with the drawn resistances from the rsil sheet (7.0 ohm/sq and 4.5 ohm um at each end, as the kit's PCell sizes it) and the device table of the architecture (Vbe of an Nx = 1 npn13G2 is 0.86 V at 0.7 mA and 0.93 V at 2.2 mA):
+
+| Quantity | Hand | Simulated |
+|---|---|---|
+| R2, RBE, R3, RV (ohm) | 323.6, 934.2, 110.7, 4819 | |
+| Vbe3 at 1.9 mA (V) | 0.926 | 0.917 |
+| V(e2), the difference of Vbe (mV) | 43.4 | 49.5 |
+| Bandgap voltage VBG (V) | 1.293 | 1.334 |
+| V_RE = VB - Vbe3 (V) | 0.241 | 0.252 |
+| V_RE across the unit tail's RE (V) | | 0.249 |
+
+The hand column solves the equations of the circuit section with ideal exponential devices: XQ1's current from (VB - Vbe1) / R1 (0.27 mA), then V(e2) = I2 R3 = VT ln(8 I1 / I2), then VBG and V_RE, repeated until VB settles. The simulated column is the DC bench on the schematic, with VBG taken as V(n2) + (RBE / R3) V(e2) at the drawn ratio. The hand V(e2) is low by 6 mV because it leaves out the ohmic part of XQ1's Vbe (0.28 mA through about 25 ohm), and that carries into VBG and V_RE. The tests `test_bandgap_voltage_against_the_hand_calculation` and `test_v_re_against_the_hand_calculation` hold the two columns within 5% and 8%. The DC figures of the extracted cell are the same to every printed digit, because the extraction adds only capacitance.
+
+## Measured
+
+The figures below come from `signoff run signoff/ecl.toml` on commit 7694cdc, on the extracted cell (Magic's wiring capacitance, 354.6 fF in all). Its report is build/signoff/ecl/report.json, with the run values in build/signoff/ecl/spec/values.csv and each run's log under build/signoff/ecl/spec/bias_tail_dc and bias_tail_start. The unit tail is the ecl_latch_noef tail (npn13G2 with its 16.8 um emitter rsil and its 56 um collector rsil up to VCC - 1.8 V, where the clock pair's emitters sit).
+
+| Figure | typ | slow | Limit |
+|---|---|---|---|
+| Unit tail at -40, 27, 125 C and 3.8 V (mA) | 2.46, 1.98, 1.52 | 2.22, 1.78, 1.37 | 1.3 to 2.7 |
+| Unit tail at -40, 27, 125 C and 4.2 V (mA) | 2.55, 2.02, 1.54 | 2.30, 1.82, 1.39 | 1.3 to 2.7 |
+| Unit tail at 27 C, 3.8 and 4.2 V (mA) | 1.98, 2.02 | | 1.9 to 2.1 at typ |
+| Unit tail after VCC ramps from 0 V, -40, 27, 125 C (mA) | 2.51, 2.00, 1.54 | 2.22, 1.78, 1.37 | 1.3 to 2.7 |
+| Settling time of that ramp, -40, 27, 125 C (ns) | 116, 120, 124 | 105, 102, 116 | |
+| V_RE across the unit tail's RE, over the six points (V) | 0.243 to 0.252 | 0.248 to 0.257 | |
+| VB at the corner (V) | 1.169 | 1.093 | |
+| Swing loss with 16 unit tails (%) | 0.13 | 0.32 | 5 at most |
+| Greatest Vce of the cell's devices (V) | 1.39 | 1.42 | 1.6 at most |
+| Least base current of the cell's devices (uA) | 0.25 | 0.40 | 0 at least |
+| Supply current at the corner (mA) | 3.64 | 2.45 | |
+| Supply current, greatest over the six points (mA) | 4.71 | 4.18 | |
+| Area (um2) | 2903.04 | | |
+
+The six points are -40, 27 and 125 C at 3.8 and 4.2 V, and the supply current is the cell's own, from VCC, less the unit tail. The start-up ramp takes VCC from 0 V to the corner's supply in 100 ns, and the settling time is when the tail current enters the 0.2% band of its final value for good. The measurement stops with an error, and prints no current, when the tail is still outside that band in the last 300 ns of the 1 us run or settles under 0.5 mA.
+
+### Drive
+
+One bias_tail drives 16 unit tails. The DC bench hangs 16 unit tails on a second bias_tail and compares their currents with that of the single tail, and the swing loss is the largest relative change. The loss is small because XQB is inside the loop. The limit is XQB's headroom: its base current grows with the load, and at slow, -40 C and 3.8 V its Vce falls from 0.56 V with one tail to 0.46 V with 16. The review of bias_tail found the loss under 1% up to 32 tails on the schematic, where XQB is close to saturation at that corner. A follower sink or a second tail of a drive variant counts as one unit tail for each 2 mA of tail current. The bench places the tails straight on VB, with no rail resistance between them, because each draws only 2.5 to 4.6 uA of base current.
+
+### Headroom
+
+Vce / Vcb / Ib (V, V, uA) of each device at the four extremes, from the logs of the same run. XQB is shown with one unit tail and with 16. XQM1 to XQM4 have collector and emitter on one net, so their Vce is 0.
+
+| Corner, point | XQ1 | XQ2 | XQ3 | XQB | XQB, 16 tails |
+|---|---|---|---|---|---|
+| typ, -40 C, 3.8 V | 0.89 / 0.00 / 0.25 | 0.92 / 0.08 / 0.34 | 1.36 / 0.40 / 2.44 | 0.66 / -0.29 / 1.32 | 0.60 / -0.35 / 1.37 |
+| typ, -40 C, 4.2 V | 0.89 / 0.00 / 0.25 | 0.94 / 0.10 / 0.34 | 1.15 / 0.17 / 3.38 | 1.15 / 0.21 / 1.32 | 1.08 / 0.13 / 1.38 |
+| typ, 125 C, 3.8 V | 0.72 / 0.00 / 0.48 | 0.77 / 0.10 / 0.85 | 0.88 / 0.06 / 4.50 | 0.89 / 0.10 / 2.17 | 0.73 / -0.06 / 2.40 |
+| typ, 125 C, 4.2 V | 0.72 / 0.00 / 0.47 | 0.78 / 0.12 / 0.85 | 0.67 / -0.17 / 5.79 | 1.39 / 0.61 / 1.99 | 1.23 / 0.44 / 2.30 |
+| slow, -40 C, 3.8 V | 0.89 / 0.00 / 0.40 | 0.93 / 0.08 / 0.56 | 1.41 / 0.44 / 3.46 | 0.56 / -0.40 / 2.05 | 0.46 / -0.51 / 2.17 |
+| slow, -40 C, 4.2 V | 0.89 / 0.00 / 0.41 | 0.95 / 0.10 / 0.56 | 1.21 / 0.21 / 4.79 | 1.04 / 0.08 / 2.07 | 0.92 / -0.04 / 2.22 |
+| slow, 125 C, 3.8 V | 0.73 / 0.00 / 0.76 | 0.77 / 0.10 / 1.36 | 0.93 / 0.09 / 6.64 | 0.81 / 0.01 / 3.45 | 0.54 / -0.27 / 4.03 |
+| slow, 125 C, 4.2 V | 0.73 / 0.00 / 0.76 | 0.79 / 0.12 / 1.36 | 0.72 / -0.14 / 8.54 | 1.31 / 0.51 / 3.28 | 1.02 / 0.22 / 3.93 |
+
+The DC bench stops with an error unless every device of both cells carries 10 uA or more and each replica carries 0.5 mA or more. A reference held in a wrong state by the follower's avalanche current, which a cut RF gives, has every device on but the replica near 10 uA, and the second check catches it (`test_reference_with_no_start_up_path_stops_the_dc_bench`).
+
+## Stability
+
+The loop was broken at XQB's base (a 1 kH inductor closes it at DC, and a 1 kF capacitor injects the ac drive), with one unit tail and a capacitor on VB, at typ and 27 C. The probe is benches/probes/bias_tail_loop.py, run on the netlist of `signoff extract` at commit 7694cdc:
+
+| Capacitance on VB (pF) | 0.1 | 1 | 3 | 10 |
+|---|---|---|---|---|
+| Unity-gain frequency (GHz) | 0.94 | 0.90 | 0.75 | 0.49 |
+| Phase margin (degrees) | 85.1 | 71.0 | 53.4 | 37.9 |
+
+The loop gain at low frequency is about 24 dB. By estimate a rail of 16 unit tails and its Metal3 has about 0.6 pF (some 35 fF of base capacitance a tail), where the margin is over 60 degrees. A segment with more than 3 pF on VB (a decoupling capacitor, for example) brings the margin under 50 degrees and must be simulated. The tests `test_loop_has_45_degrees_of_margin` (0.1, 1 and 3 pF, on the schematic) and `test_loop_without_the_miller_capacitance_rings` (under 20 degrees without XQM1 to XQM4) keep this in CI.
+
+## Limits of use
+
+bias_tail is specified from 3.8 to 4.2 V. Below about 3.4 V XQB saturates against RCB and the loop opens. The review of bias_tail found that between 2.0 and 3.15 V XQ3 then carries up to 1 mA at 2.1 to 2.2 V of Vce with its base current reversed, so the supply must ramp through that range and never dwell in it. A fast step of VCC couples onto VB through RV and RF faster than the loop can answer. A 0.2 V step in 20 ps at typ and 27 C moved VB by up to 55 mV with 0.1 pF on the rail, 47 mV with 1 pF and 34 mV with 3 pF. A 50 uA step of load moved VB by 3.3 mV at most. Both come from benches/probes/bias_tail_step.sp on the schematic of commit 7694cdc. VCC must therefore be decoupled at the segment, and the cells' own supply current, which ECL keeps constant, makes no such step. The swing of a cell follows its own tail's Vce by about 1 mV of V_RE for 0.1 V, through the tail's heating, so the unit tail of the benches sits where the latch's tail sits.
