@@ -31,7 +31,7 @@ The resistances are those of the kit's rsil model at 2 mA, typ and 27 C, from be
 
 The tail current is V_RE / RE, where V_RE = VB - Vbe is held at 0.25 V by the bias. The swing is RL / RE times V_RE, so it holds at 0.30 V over process and temperature while the tail current follows 1/rsil (2.0 mA at typ and 27 C). The tail collector rsil (XRC1 to XRC3, drawn in three pieces because 56 um does not fit the cell's height) drops about 0.8 V, which would otherwise stand across the tail and take it over BVCEO at 4.2 V and 125 C.
 
-The SG13G2 Process Specification (section 2.7) gives rsil no current rating of its own and says that it is limited by the contacts. Every rsil here is 1 um wide with one contact bar at each end. XRE carries the most, the tail current plus the tail's base current: 2.56 mA at typ, -40 C and 4.2 V, and 2.26 mA at slow, -40 C and 4.2 V (the supply grid below). The loads and XRC carry a little less.
+The SG13G2 Process Specification (section 2.7) gives rsil no current rating of its own and says that it is limited by the contacts, while the kit's rsil PCell gives an Imax of 2 mA per um of width. Every rsil here is 1 um wide with one contact bar at each end. XRE carries the most, the tail current plus the tail's base current: 2.53 mA at typ, -40 C and 4.2 V, and 2.28 mA at slow, -40 C and 4.2 V (the supply grid below). The loads and XRC carry a little less. The tail path, and the load that carries the current, are at about 2 mA at typ and 27 C and over the PCell's Imax below that, by up to 27% at typ and -40 C. bias_tail is drawn to that rating, and this latch is not yet.
 
 ## Measured
 
@@ -53,14 +53,14 @@ The skew bench clocks the latch at 20 GHz and loads each output with 10 fF and t
 
 ## DC convergence over supply and temperature
 
-The DC bench was run on the extracted latch over a grid of 130 points at both corners: -40 to 125 C in 15 C steps with 105 C added, and 3.8 to 4.2 V in 0.1 V steps. The command was `signoff sim signoff/ecl.toml ecl_latch_noef_dc --out build/grid --at temp=-40,-25,-10,5,20,35,50,65,80,95,105,110,125 --at vdd=3.8,3.9,4.0,4.1,4.2` on commit 11c1b19, and its report is build/grid/spec/table.md. Every point converged and every one of the six states held, with no error from the bench.
+The DC bench was run on the extracted latch over a grid of 130 points at both corners: -40 to 125 C in 15 C steps with 105 C added, and 3.8 to 4.2 V in 0.1 V steps. The command was `signoff sim signoff/ecl.toml ecl_latch_noef_dc --out build/grid --at temp=-40,-25,-10,5,20,35,50,65,80,95,105,110,125 --at vdd=3.8,3.9,4.0,4.1,4.2 -j 6` on commit 7694cdc, with VB from an extracted bias_tail, and its report is build/grid/spec/table.md. Every point converged and every one of the six states held, with no error from the bench.
 
 | Corner | Points | Greatest Vce (V) | Least base current (uA) | Swing (V) | Tail current (mA) |
 |---|---|---|---|---|---|
-| typ | 65 | 1.43 | 3.05 | 0.292 to 0.301 | 1.55 to 2.56 |
-| slow | 65 | 1.40 | 4.46 | 0.291 to 0.298 | 1.36 to 2.25 |
+| typ | 65 | 1.44 | 2.95 | 0.285 to 0.297 | 1.53 to 2.53 |
+| slow | 65 | 1.39 | 4.43 | 0.290 to 0.301 | 1.37 to 2.28 |
 
-Without a shunt, slow at 80 C and 4.1 V did not converge (singular matrix at the thermal node of one XRC piece). The kit's rsil subcircuit leaves the thermal node of its r3_cmc resistor unconnected while self-heating is off, so every simulation puts a 1 Tohm shunt on every node (`options = "rshunt=1e12"` in the [spice] section of signoff/ecl.toml). The grid above had the shunt in the DC bench itself, and `signoff sim` with the [spice] option converged at that point too. The kit's npn13G2 still sends the operating points from 65 C up through gmin stepping, which then converges.
+Without a shunt, slow at 80 C and 4.1 V did not converge (singular matrix at the thermal node of one XRC piece). The kit's rsil subcircuit leaves the thermal node of its r3_cmc resistor unconnected while self-heating is off, so every simulation puts a 1 Tohm shunt on every node (`options = "rshunt=1e12"` in the [spice] section of signoff/ecl.toml). The grid above takes the shunt from the [spice] option. The kit's npn13G2 still sends 74 of the 130 operating points through gmin stepping, which then converges.
 
 ## Headroom
 
