@@ -11,7 +11,7 @@ The unit run is one transient of the extracted ecl_latch_noef, the deck ``benche
 Stage table
 -----------
 
-The times are those that ``.ci/run`` printed on a clean clone of main at commit 754db0a, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef as the only finished cell.
+The times are those that ``.ci/run`` printed on a clean clone of main at commit f03a680, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef and bias_tail finished.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,19 @@ The times are those that ``.ci/run`` printed on a clean clone of main at commit 
      - 1.0 s
      - the unit above, one thread
    * - install
-     - 2 s
+     - 1 s
      - pytest from PyPI, tool check
    * - unit tests
-     - 44 s
-     - pytest, with 20 KLayout runs of the build tests and 26 ngspice runs of the bench tests
+     - 65 s
+     - pytest, with the KLayout runs of the build tests and the ngspice runs of the bench tests of both cells
    * - cell build
      - 2 s
-     - one KLayout macro run
+     - two KLayout macro runs
    * - signoff run
-     - 55 s
-     - drc, abutment, lvs, pex, lef, logic, the DC bench (six states, each run twice) at 18 points, the transient at 2 corners and 30 mismatch samples, and 3 faults
+     - 139 s
+     - drc, abutment, lvs, pex and lef of both cells, logic of the latch, the latch's DC bench (six states, each run twice) at 18 points, its transient at 2 corners and 30 mismatch samples, bias_tail's DC bench at 14 points and its start-up bench at 6, and 3 faults
    * - Total
-     - 103 s
+     - 207 s
      -
 
 Liberty, the routed block and the divider studies are not built yet, so their stages are still missing from the table (pending ``ithaca:budget:ci_time``).
