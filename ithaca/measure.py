@@ -26,15 +26,19 @@ class MeasureError(Exception):
     """A figure that cannot be measured from the data."""
 
 
-def read_wrdata(path, names, least):
-    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
+def read_lines(path):
     try:
-        lines = path.read_text(errors="replace").splitlines()
+        return path.read_text(errors="replace").splitlines()
     except FileNotFoundError:
         raise MeasureError(f"{path}: no such file") from None
     except OSError as error:
         raise MeasureError(f"{path}: {error.strerror}") from None
+
+
+def read_wrdata(path, names, least):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    lines = read_lines(path)
     if not lines:
         raise MeasureError(f"{path}: empty file")
 
@@ -144,12 +148,7 @@ def phase_margin(frequencies, real, imag):
 def read_load(path):
     """The single and loaded tail currents of a load bench run, in mA."""
     path = Path(path)
-    try:
-        lines = path.read_text(errors="replace").splitlines()
-    except FileNotFoundError:
-        raise MeasureError(f"{path}: no such file") from None
-    except OSError as error:
-        raise MeasureError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
 
     single, loaded = None, []
     for number, line in enumerate(lines, start=1):

@@ -41,12 +41,12 @@ def spice_lines():
     return "\n".join(lines + [f".option {spice['options']}"])
 
 
-def run_deck(folder, deck, schematic=SCHEMATIC, change=()):
-    """Run a bench as signoff would with the schematic, after text changes (old, new)."""
-    text = (ROOT / "benches" / deck).read_text()
-    include = ".include ../cells/ecl_latch_noef/ecl_latch_noef.spice"
-    text = text.replace(include, f".include {schematic}\n{spice_lines()}")
-    text = text.replace(".include ../cells/bias_tail/bias_tail.spice", f".include {BIAS}")
+def run_deck(folder, deck, schematic=SCHEMATIC, change=(), bias=BIAS):
+    """Run a bench as signoff would with the schematics, after text changes (old, new)."""
+    title, text = (ROOT / "benches" / deck).read_text().split("\n", 1)
+    text = text.replace(".include ../cells/ecl_latch_noef/ecl_latch_noef.spice", f".include {schematic}")
+    text = text.replace(".include ../cells/bias_tail/bias_tail.spice", f".include {bias}")
+    text = f"{title}\n{spice_lines()}\n{text}"
     for old, new in change:
         assert old in text, old
         text = text.replace(old, new)

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 from ithaca.measure import MeasureError
-from test_benches import BIAS, ROOT, one, run_text, spice_lines
+from test_benches import BIAS, ROOT, one, run_deck
 
 sys.path.insert(0, str(ROOT / "benches" / "probes"))
 from bias_tail_loop import loop_gain  # noqa: E402
@@ -62,12 +62,7 @@ def hand_calculation(vcc=4.0, temp=27.0):
 
 
 def run_bias_deck(folder, deck, schematic=BIAS, change=()):
-    text = (ROOT / "benches" / deck).read_text()
-    text = text.replace(".include ../cells/bias_tail/bias_tail.spice", f".include {schematic}\n{spice_lines()}")
-    for old, new in change:
-        assert old in text, old
-        text = text.replace(old, new)
-    return run_text(folder, deck, text)
+    return run_deck(folder, deck, change=change, bias=schematic)
 
 
 def measure(bench, folder):
