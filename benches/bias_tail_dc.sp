@@ -46,8 +46,14 @@ XL15 ct vbl vee unit_tail
 XL16 ct vbl vee unit_tail
 
 .control
-* An operating point that fails leaves no vectors, and the checks below then stop the run.
+* An operating point that fails makes no new plot, so points stays 0
+let points = 0
 op
+let points = length(v(vb))
+if points lt 1
+  echo "Error: the operating point failed"
+  quit 1
+end
 
 * devices of both cells: q1 q2 q3 qb, then the same in the loaded cell
 set names = ( q1 q2 q3 qb q1_load q2_load q3_load qb_load )
