@@ -59,7 +59,7 @@ At typ, 27 C and 4.0 V, with the drawn resistances from the rsil sheet (7.0 ohm/
 | V_RE = VB - Vbe3 (V) | 0.241 | 0.252 |
 | V_RE across the unit tail's RE (V) | | 0.249 |
 
-The hand column solves the equations of the circuit section with ideal exponential devices: XQ1's current from (VB - Vbe1) / R1 (0.27 mA), then V(e2) = I2 R3 = VT ln(8 I1 / I2), then VBG and V_RE, repeated until VB settles. The simulated column is the DC bench on the schematic, with VBG taken as V(n2) + (RBE / R3) V(e2) at the drawn ratio. The hand V(e2) is low by 6 mV because it leaves out the ohmic part of XQ1's Vbe (0.28 mA through about 25 ohm), and that carries into VBG and V_RE. The tests `test_bandgap_voltage_against_the_hand_calculation` and `test_v_re_against_the_hand_calculation` hold the two columns within 5% and 8%. The DC figures of the extracted cell are the same to every printed digit, because the extraction adds only capacitance.
+The hand column solves the equations of the circuit section with ideal exponential devices: XQ1's current from (VB - Vbe1) / R1 (0.27 mA), then V(e2) = I2 R3 = VT ln(8 I1 / I2), then VBG and V_RE, repeated until VB settles. The simulated column is the DC bench on the schematic as tests/test_bias_tail.py runs it, at commit 7694cdc, with VBG taken as V(n2) + (RBE / R3) V(e2) at the drawn ratio. The hand V(e2) is low by 6 mV because it leaves out the ohmic part of XQ1's Vbe (0.28 mA through about 25 ohm), and that carries into VBG and V_RE. The tests `test_bandgap_voltage_against_the_hand_calculation` and `test_v_re_against_the_hand_calculation` hold the two columns within 5% and 8%. The DC figures of the extracted cell are the same to every printed digit, because the extraction adds only capacitance.
 
 ## Measured
 
