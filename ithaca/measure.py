@@ -35,6 +35,16 @@ def read_lines(path):
         raise MeasureError(f"{path}: {error.strerror}") from None
 
 
+def read_number(path, number, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{path}:{number}: '{text}' is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}:{number}: '{text}' is not a finite number")
+    return value
+
+
 def read_wrdata(path, names, least):
     """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
     path = Path(path)
@@ -52,13 +62,7 @@ def read_wrdata(path, names, least):
         if len(fields) != len(names):
             raise MeasureError(f"{path}:{number}: {len(fields)} fields, expected {len(names)}")
         for column, field in zip(columns, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: '{field}' is not a finite number")
-            column.append(value)
+            column.append(read_number(path, number, field))
         scale = columns[0]
         if len(scale) > 1 and scale[-1] <= scale[-2]:
             raise MeasureError(f"{path}:{number}: {names[0]} {scale[-1]:g} does not follow {scale[-2]:g}")
@@ -158,12 +162,7 @@ def read_load(path):
         if not match:
             raise MeasureError(f"{path}:{number}: expected 'single = NUMBER' or 'loaded = NUMBER'")
         name, text = match.groups()
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}:{number}: '{text}' is not a finite number")
+        value = read_number(path, number, text)
 
         if name == "single":
             if single is not None or loaded:
