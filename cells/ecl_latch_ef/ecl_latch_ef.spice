@@ -36,19 +36,17 @@ XREB re_1 VEE VEE rsil w=1.5e-6 l=12.21e-6
 
 * CLK: first follower and its sink, whose collector rsil takes the spare voltage
 XQF1 VCC CLK K1 VEE npn13G2 Nx=1
-XRS1CA K1 rs1c_1 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CB rs1c_1 rs1c_2 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CC rs1c_2 rs1c_3 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CD rs1c_3 rs1c_4 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CE rs1c_4 rs1c_5 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CF rs1c_5 rs1c_6 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CG rs1c_6 rs1c_7 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CH rs1c_7 rs1c_8 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CI rs1c_8 rs1c_9 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CJ rs1c_9 S1C VEE rsil w=1.0e-6 l=19.57e-6
+XRS1CA K1 rs1c_1 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CB rs1c_1 rs1c_2 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CC rs1c_2 rs1c_3 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CD rs1c_3 rs1c_4 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CE rs1c_4 rs1c_5 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CF rs1c_5 rs1c_6 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CG rs1c_6 rs1c_7 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CH rs1c_7 S1C VEE rsil w=1.0e-6 l=21.04e-6
 XQS1 S1C VB S1E VEE npn13G2 Nx=1
-XRS1EA S1E rs1e_1 VEE rsil w=1.0e-6 l=15.86e-6
-XRS1EB rs1e_1 VEE VEE rsil w=1.0e-6 l=15.86e-6
+XRS1EA S1E rs1e_1 VEE rsil w=1.0e-6 l=13.07e-6
+XRS1EB rs1e_1 VEE VEE rsil w=1.0e-6 l=13.07e-6
 * CLK: second follower with its collector rsil, and its sink
 XRF2CA VCC rf2c_1 VEE rsil w=1.0e-6 l=21.57e-6
 XRF2CB rf2c_1 rf2c_2 VEE rsil w=1.0e-6 l=21.57e-6
@@ -67,19 +65,17 @@ XRS2EB rs2e_1 VEE VEE rsil w=1.0e-6 l=15.86e-6
 
 * CLKN: first follower and its sink, whose collector rsil takes the spare voltage
 XQF1N VCC CLKN KN1 VEE npn13G2 Nx=1
-XRS1CNA KN1 rs1cn_1 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNB rs1cn_1 rs1cn_2 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNC rs1cn_2 rs1cn_3 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CND rs1cn_3 rs1cn_4 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNE rs1cn_4 rs1cn_5 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNF rs1cn_5 rs1cn_6 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNG rs1cn_6 rs1cn_7 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNH rs1cn_7 rs1cn_8 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNI rs1cn_8 rs1cn_9 VEE rsil w=1.0e-6 l=19.57e-6
-XRS1CNJ rs1cn_9 S1CN VEE rsil w=1.0e-6 l=19.57e-6
+XRS1CNA KN1 rs1cn_1 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CNB rs1cn_1 rs1cn_2 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CNC rs1cn_2 rs1cn_3 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CND rs1cn_3 rs1cn_4 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CNE rs1cn_4 rs1cn_5 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CNF rs1cn_5 rs1cn_6 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CNG rs1cn_6 rs1cn_7 VEE rsil w=1.0e-6 l=21.04e-6
+XRS1CNH rs1cn_7 S1CN VEE rsil w=1.0e-6 l=21.04e-6
 XQS1N S1CN VB S1EN VEE npn13G2 Nx=1
-XRS1ENA S1EN rs1en_1 VEE rsil w=1.0e-6 l=15.86e-6
-XRS1ENB rs1en_1 VEE VEE rsil w=1.0e-6 l=15.86e-6
+XRS1ENA S1EN rs1en_1 VEE rsil w=1.0e-6 l=13.07e-6
+XRS1ENB rs1en_1 VEE VEE rsil w=1.0e-6 l=13.07e-6
 * CLKN: second follower with its collector rsil, and its sink
 XRF2CNA VCC rf2cn_1 VEE rsil w=1.0e-6 l=21.57e-6
 XRF2CNB rf2cn_1 rf2cn_2 VEE rsil w=1.0e-6 l=21.57e-6
