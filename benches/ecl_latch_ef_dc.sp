@@ -41,21 +41,21 @@ compose qlist values 0 1 1 1 0 0
 compose expect values 1 0 1 1 0 0
 
 * devices with their collector, base and emitter nets
-set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt qf1 qs1 qf2 qs2 qf1n qs1n qf2n qs2n )
-set cnets = ( qn q qn q xdut.ed xdut.eh xdut.tc vccd xdut.s1c xdut.f2c xdut.s2c vccd xdut.s1cn xdut.f2cn xdut.s2cn )
-set bnets = ( d dn q qn xdut.k2 xdut.kn2 vb clk vb xdut.k1 vb clkn vb xdut.kn1 vb )
-set enets = ( xdut.ed xdut.ed xdut.eh xdut.eh xdut.ct xdut.ct xdut.te xdut.k1 xdut.s1e xdut.k2 xdut.s2e xdut.kn1 xdut.s1en xdut.kn2 xdut.s2en )
+set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt qf1 qs1 qf2 qs2 qf1n qs1n qf2n qs2n qv1 qv2 )
+set cnets = ( qn q qn q xdut.ed xdut.eh xdut.tc vccd xdut.s1c xdut.f2c xdut.s2c vccd xdut.s1cn xdut.f2cn xdut.s2cn vccd vccd )
+set bnets = ( d dn q qn xdut.k2 xdut.kn2 vb clk vb xdut.k1 vb clkn vb xdut.kn1 vb xdut.vl xdut.vl )
+set enets = ( xdut.ed xdut.ed xdut.eh xdut.eh xdut.ct xdut.ct xdut.te xdut.k1 xdut.s1e xdut.k2 xdut.s2e xdut.kn1 xdut.s1en xdut.kn2 xdut.s2en vccd vccd )
 
 * stack level of each device: 0 data and hold, 1 clock, 2 tail, 3 followers and
-* their sinks, which all conduct in every state
-compose level values 0 0 0 0 1 1 2 3 3 3 3 3 3 3 3
-compose needed values 1 1 1 8
-let count_devices = 15
+* their sinks, which all conduct in every state, 4 the idle junctions on VL
+compose level values 0 0 0 0 1 1 2 3 3 3 3 3 3 3 3 4 4
+compose needed values 1 1 1 8 0
+let count_devices = 17
 
-let vce_all = vector(90)
-let vcb_all = vector(90)
-let ic_all = vector(90)
-let ib_all = vector(90)
+let vce_all = vector(102)
+let vcb_all = vector(102)
+let ic_all = vector(102)
+let ib_all = vector(102)
 let ib_on = vector(6)
 let qv = vector(6)
 let qnv = vector(6)
@@ -133,7 +133,7 @@ foreach state $states
   * follower and sink does; a reverse-active device counts, so |Ic| is compared
   let on = abs(ic) ge 10e-6
   let lv = 0
-  while lv lt 4
+  while lv lt 5
     let count = count_devices * mean(on * (level eq lv))
     let want_count = needed[lv]
     if count ne want_count

@@ -13,6 +13,16 @@ LEVELS = {
         ("clock pair", [("qc1", "qc2")]),
         ("tail", [("qt",)]),
     ],
+    "ecl_latch_ef": [
+        ("data and hold pairs", [("qd1", "qd2"), ("qh1", "qh2")]),
+        ("clock pair", [("qc1", "qc2")]),
+        ("tail", [("qt",)]),
+        ("first clock followers", [("qf1", "qf1n")]),
+        ("first follower sinks", [("qs1", "qs1n")]),
+        ("second clock followers", [("qf2", "qf2n")]),
+        ("second follower sinks", [("qs2", "qs2n")]),
+        ("junctions on VL", [("qv1", "qv2")]),
+    ],
 }
 STATES = {
     "ecl_latch_noef": {
@@ -24,6 +34,7 @@ STATES = {
         "hold0d0": "CLK low, D low, Q held low",
     },
 }
+STATES["ecl_latch_ef"] = STATES["ecl_latch_noef"]
 QUANTITIES = ("vce_v", "vcb_v", "ic_ma", "ib_ua")
 ON_CURRENT_MA = 0.01
 

@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "ihp-sg13g2"
-SCHEMATIC = ROOT / "cells" / "ecl_latch_noef" / "ecl_latch_noef.spice"
+LATCHES = ["ecl_latch_noef", "ecl_latch_ef"]
 BIAS = ROOT / "cells" / "bias_tail" / "bias_tail.spice"
 FIGURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.M)
 VCC = 4.0
@@ -41,11 +41,22 @@ def spice_lines():
     return "\n".join(lines + [f".option {spice['options']}"])
 
 
-def run_deck(folder, deck, schematic=SCHEMATIC, change=(), bias=BIAS):
-    """Run a bench as signoff would with the schematics, after text changes (old, new)."""
+def schematic_of(cell):
+    return ROOT / "cells" / cell / f"{cell}.spice"
+
+
+def run_deck(folder, deck, schematic=None, change=(), bias=BIAS):
+    """Run a bench as signoff would with the schematics, after text changes (old, new).
+
+    The bench's own cell is named by the deck (ecl_latch_ef_dc.sp tests ecl_latch_ef), and
+    schematic, when given, takes the place of that cell's schematic."""
+    cell = deck.rsplit("_", 1)[0]
     title, text = (ROOT / "benches" / deck).read_text().split("\n", 1)
-    text = text.replace(".include ../cells/ecl_latch_noef/ecl_latch_noef.spice", f".include {schematic}")
     text = text.replace(".include ../cells/bias_tail/bias_tail.spice", f".include {bias}")
+    if cell != "bias_tail":
+        own = f".include ../cells/{cell}/{cell}.spice"
+        assert own in text, own
+        text = text.replace(own, f".include {schematic or schematic_of(cell)}")
     text = f"{title}\n{spice_lines()}\n{text}"
     for old, new in change:
         assert old in text, old
@@ -58,8 +69,8 @@ def one(figures, name):
     return figures[name][0]
 
 
-def faulty(tmp_path, old, new):
-    text = SCHEMATIC.read_text()
+def faulty(tmp_path, old, new, cell="ecl_latch_noef"):
+    text = schematic_of(cell).read_text()
     assert old in text
     path = tmp_path / "faulty.spice"
     path.write_text(text.replace(old, new))
@@ -87,10 +98,10 @@ meas dc ib find base when collector={collector_ma}m
     return one(figures, "vbe"), one(figures, "ib")
 
 
-def rsil_drop(folder, pieces, current_ma):
-    """Voltage across rsil pieces in series (lengths in um, 1 um wide) at a current."""
+def rsil_drop(folder, pieces, current_ma, width=1.0):
+    """Voltage across rsil pieces in series (lengths and width in um) at a current."""
     nodes = [f"n{index}" for index in range(len(pieces))] + ["0"]
-    lines = [f"XR{index} {nodes[index]} {nodes[index + 1]} 0 rsil w=1e-6 l={length}e-6"
+    lines = [f"XR{index} {nodes[index]} {nodes[index + 1]} 0 rsil w={width}e-6 l={length}e-6"
              for index, length in enumerate(pieces)]
     text = "\n".join(["rsil drop at a set current", ".lib cornerRES.lib res_typ", f"IR 0 n0 {current_ma}m", *lines,
                       ".option rshunt=1e12", ".control", "op", 'echo "drop = $&v(n0)"', ".endc", ".end", ""])
@@ -106,11 +117,11 @@ def dc(tmp_path_factory):
     return figures
 
 
-@pytest.fixture(scope="module")
-def tran(tmp_path_factory):
+@pytest.fixture(scope="module", params=LATCHES)
+def tran(tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("tran")
     dump = "tran 0.2p 400p\nwrdata waves.txt v(q) v(qn) v(clk) v(clkn)\n"
-    status, output, figures = run_deck(folder, "ecl_latch_noef_tran.sp", change=[("tran 0.2p 400p\n", dump)])
+    status, output, figures = run_deck(folder, f"{request.param}_tran.sp", change=[("tran 0.2p 400p\n", dump)])
     assert status == 0 and "Error" not in output, output[-2000:]
     return folder, figures
 
@@ -175,41 +186,35 @@ def stops(status, output, figures, message):
         assert figure not in figures
 
 
-def test_hold_pair_that_stores_only_a_one_stops_the_dc_bench(tmp_path):
-    broken = faulty(tmp_path, "XQH2 Q QN EH", "XQH2 QN Q EH")
-    stops(*run_deck(tmp_path, "ecl_latch_noef_dc.sp", broken), "Error: hold0d1 ends with Q - QN")
+@pytest.mark.parametrize("cell", LATCHES)
+@pytest.mark.parametrize("old, new, message", [
+    ("XQH2 Q QN EH", "XQH2 QN Q EH", "Error: hold0d1 ends with Q - QN"),
+    ("XQH1 QN Q EH", "XQH1 Q QN EH", "Error: hold1d1 ends with Q - QN"),
+    ("XQH1 QN Q EH", "XQH1 QN QN EH", "Error:"),
+    ("XQT TC VB TE", "XQT TC VEE TE", "Error: track1 has 0 devices carrying 10 uA or more at stack level 2"),
+], ids=["hold_stores_only_one", "hold_stores_only_zero", "hold_as_followers", "dead_tail"])
+def test_broken_latch_stops_the_dc_bench(tmp_path, cell, old, new, message):
+    broken = faulty(tmp_path, old, new, cell)
+    stops(*run_deck(tmp_path, f"{cell}_dc.sp", broken), message)
 
 
-def test_hold_pair_that_stores_only_a_zero_stops_the_dc_bench(tmp_path):
-    broken = faulty(tmp_path, "XQH1 QN Q EH", "XQH1 Q QN EH")
-    stops(*run_deck(tmp_path, "ecl_latch_noef_dc.sp", broken), "Error: hold1d1 ends with Q - QN")
-
-
-def test_hold_pair_as_followers_stops_the_dc_bench(tmp_path):
-    broken = faulty(tmp_path, "XQH1 QN Q EH", "XQH1 QN QN EH")
-    stops(*run_deck(tmp_path, "ecl_latch_noef_dc.sp", broken), "Error:")
-
-
-def test_dead_latch_stops_the_dc_bench(tmp_path):
-    broken = faulty(tmp_path, "XQT TC VB TE", "XQT TC VEE TE")
-    stops(*run_deck(tmp_path, "ecl_latch_noef_dc.sp", broken),
-          "Error: track1 has 0 devices carrying 10 uA or more at stack level 2")
-
-
-def test_track_state_that_does_not_move_stops_the_dc_bench(tmp_path):
+@pytest.mark.parametrize("cell", LATCHES)
+def test_track_state_that_does_not_move_stops_the_dc_bench(tmp_path, cell):
     # D held low in track1, so Q stays at its preset low value
     change = [("compose dlist values 1 0 1 0 1 0", "compose dlist values 0 0 1 0 1 0")]
-    stops(*run_deck(tmp_path, "ecl_latch_noef_dc.sp", change=change), "Error: track1 ends with Q - QN")
+    stops(*run_deck(tmp_path, f"{cell}_dc.sp", change=change), "Error: track1 ends with Q - QN")
 
 
-def test_failed_transient_stops_the_dc_bench(tmp_path):
+@pytest.mark.parametrize("cell", LATCHES)
+def test_failed_transient_stops_the_dc_bench(tmp_path, cell):
     # a second source across VCC leaves no operating point
     change = [("VEE vee 0 0\n", "VEE vee 0 0\nVCC2 vcc 0 4.5\n")]
-    stops(*run_deck(tmp_path, "ecl_latch_noef_dc.sp", change=change), "Error: the transient of track1 failed")
+    stops(*run_deck(tmp_path, f"{cell}_dc.sp", change=change), "Error: the transient of track1 failed")
 
 
-def test_dc_bench_without_the_cell_fails(tmp_path):
-    status, output, figures = run_deck(tmp_path, "ecl_latch_noef_dc.sp", tmp_path / "absent.spice")
+@pytest.mark.parametrize("cell", LATCHES)
+def test_dc_bench_without_the_cell_fails(tmp_path, cell):
+    status, output, figures = run_deck(tmp_path, f"{cell}_dc.sp", tmp_path / "absent.spice")
     assert "vce_max_v" not in figures
     assert status != 0 or re.search(r"(?i)error", output)
 
@@ -255,12 +260,13 @@ def test_skew_is_the_signed_edge_of_larger_magnitude(tran):
     assert one(figures, "skew_ps") == (rise if abs(rise) >= abs(fall) else fall)
 
 
+@pytest.mark.parametrize("cell", LATCHES)
 @pytest.mark.parametrize("rise, fall, expected", [(-1.5, 0.5, -1.5), (0.5, -1.5, -1.5), (1.25, -0.75, 1.25),
                                                   (-0.75, 1.25, 1.25)])
-def test_skew_pick_in_both_orders(tmp_path, rise, fall, expected):
+def test_skew_pick_in_both_orders(tmp_path, cell, rise, fall, expected):
     change = [("let skew_rise = (qrise - qnfall) * 1e12", f"let skew_rise = {rise}"),
               ("let skew_fall = (qfall - qnrise) * 1e12", f"let skew_fall = {fall}")]
-    status, output, figures = run_deck(tmp_path, "ecl_latch_noef_tran.sp", change=change)
+    status, output, figures = run_deck(tmp_path, f"{cell}_tran.sp", change=change)
     assert status == 0
     assert one(figures, "skew_ps") == expected
 
@@ -270,15 +276,21 @@ def test_skew_pick_in_both_orders(tmp_path, rise, fall, expected):
     ([("CWQ q vee 10f", "CWQ q vee 120f"), ("CWQN qn vee 10f", "CWQN qn vee 120f")], "Error: Q swings only"),
     ([("CWQ q vee 10f", "CWQ q vee 300f"), ("CWQN qn vee 10f", "CWQN qn vee 300f")], "Error: Q - QN is"),
 ], ids=["missing_edge", "short_swing", "slow_output"])
-def test_failed_measurement_stops_the_skew_bench(tmp_path, change, message):
-    status, output, figures = run_deck(tmp_path, "ecl_latch_noef_tran.sp", change=change)
+@pytest.mark.parametrize("cell", LATCHES)
+def test_failed_measurement_stops_the_skew_bench(tmp_path, cell, change, message):
+    status, output, figures = run_deck(tmp_path, f"{cell}_tran.sp", change=change)
     assert status != 0 and message in output
     assert not {"skew_ps", "skew_rise_ps", "skew_fall_ps"} & set(figures)
 
 
-@pytest.mark.parametrize("old, new", [("XQC2 EH CLKN CT", "XQC2 EH CLKN QN"), ("XQH1 QN Q EH", "XQH1 Q QN EH")],
-                         ids=["clock_emitter_on_qn", "hold_collector_base_swapped"])
-def test_latch_that_loses_its_hold_stops_the_skew_bench(tmp_path, old, new):
-    status, output, figures = run_deck(tmp_path, "ecl_latch_noef_tran.sp", faulty(tmp_path, old, new))
+@pytest.mark.parametrize("cell, old, new", [
+    ("ecl_latch_noef", "XQC2 EH CLKN CT", "XQC2 EH CLKN QN"),
+    ("ecl_latch_noef", "XQH1 QN Q EH", "XQH1 Q QN EH"),
+    ("ecl_latch_ef", "XQC2 EH KN2 CT", "XQC2 EH KN2 QN"),
+    ("ecl_latch_ef", "XQH1 QN Q EH", "XQH1 Q QN EH"),
+], ids=["noef_clock_emitter_on_qn", "noef_hold_collector_base_swapped", "ef_clock_emitter_on_qn",
+        "ef_hold_collector_base_swapped"])
+def test_latch_that_loses_its_hold_stops_the_skew_bench(tmp_path, cell, old, new):
+    status, output, figures = run_deck(tmp_path, f"{cell}_tran.sp", faulty(tmp_path, old, new, cell))
     assert status != 0 and "where Q must be" in output
     assert "skew_ps" not in figures
