@@ -33,6 +33,11 @@ Xdut d dn clk clkn q qn vccd vee vb ecl_latch_ef
 * each state is run a second time, forced to the levels where the first settled.
 .ic v(q)={vdd - qdrop} v(qn)={vdd - qndrop}
 
+* The forced operating point of hold0d1 at slow, 125 C and 4.2 V met a singular
+* matrix with the 1 Tohm shunt of every simulation; 100 Gohm gives it a path, and
+* it leaves the figures the same to every printed digit where both converge
+.option rshunt=1e11
+
 .control
 set states = ( track1 track0 hold1d1 hold1d0 hold0d1 hold0d0 )
 compose dlist values 1 0 1 0 1 0
@@ -41,21 +46,21 @@ compose qlist values 0 1 1 1 0 0
 compose expect values 1 0 1 1 0 0
 
 * devices with their collector, base and emitter nets
-set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt qf1 qs1 qf2 qs2 qf1n qs1n qf2n qs2n qv1 qv2 )
-set cnets = ( qn q qn q xdut.ed xdut.eh xdut.tc vccd xdut.s1c xdut.f2c xdut.s2c vccd xdut.s1cn xdut.f2cn xdut.s2cn vccd vccd )
-set bnets = ( d dn q qn xdut.k2 xdut.kn2 vb clk vb xdut.k1 vb clkn vb xdut.kn1 vb xdut.vl xdut.vl )
-set enets = ( xdut.ed xdut.ed xdut.eh xdut.eh xdut.ct xdut.ct xdut.te xdut.k1 xdut.s1e xdut.k2 xdut.s2e xdut.kn1 xdut.s1en xdut.kn2 xdut.s2en vccd vccd )
+set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt qf1 qs1 qf2 qs2 qf1n qs1n qf2n qs2n qv1 qv2 qv3 qv4 )
+set cnets = ( qn q qn q xdut.ed xdut.eh xdut.tc vccd xdut.s1c xdut.f2c xdut.s2c vccd xdut.s1cn xdut.f2cn xdut.s2cn vccd vccd vccd vccd )
+set bnets = ( d dn q qn xdut.k2 xdut.kn2 vb clk vb xdut.k1 vb clkn vb xdut.kn1 vb xdut.vl xdut.vl xdut.vl xdut.vl )
+set enets = ( xdut.ed xdut.ed xdut.eh xdut.eh xdut.ct xdut.ct xdut.te xdut.k1 xdut.s1e xdut.k2 xdut.s2e xdut.kn1 xdut.s1en xdut.kn2 xdut.s2en xdut.vl xdut.vl xdut.vl xdut.vl )
 
 * stack level of each device: 0 data and hold, 1 clock, 2 tail, 3 followers and
 * their sinks, which all conduct in every state, 4 the idle junctions on VL
-compose level values 0 0 0 0 1 1 2 3 3 3 3 3 3 3 3 4 4
+compose level values 0 0 0 0 1 1 2 3 3 3 3 3 3 3 3 4 4 4 4
 compose needed values 1 1 1 8 0
-let count_devices = 17
+let count_devices = 19
 
-let vce_all = vector(102)
-let vcb_all = vector(102)
-let ic_all = vector(102)
-let ib_all = vector(102)
+let vce_all = vector(114)
+let vcb_all = vector(114)
+let ic_all = vector(114)
+let ib_all = vector(114)
 let ib_on = vector(6)
 let qv = vector(6)
 let qnv = vector(6)

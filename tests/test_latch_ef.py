@@ -27,7 +27,7 @@ def dc(tmp_path_factory):
 
 def test_dc_summary_figures_come_from_the_device_table(dc):
     vce = {name: values[0] for name, values in dc.items() if name.endswith("_vce_v") and name != "vce_max_v"}
-    assert len(vce) == 102
+    assert len(vce) == 114
     assert one(dc, "vce_max_v") == pytest.approx(max(vce.values()), abs=1e-4)
 
     carrying = [one(dc, name[:-len("vce_v")] + "ib_ua") for name in vce

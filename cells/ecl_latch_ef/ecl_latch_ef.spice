@@ -10,10 +10,14 @@ XRMB rm_1 rm_2 VEE rsil w=1.5e-6 l=20.14e-6
 XRMC rm_2 rm_3 VEE rsil w=1.5e-6 l=20.14e-6
 XRMD rm_3 VL VEE rsil w=1.5e-6 l=20.14e-6
 
-* VL held to VCC by the junctions of two idle npn13G2 (about 30 fF each), because an
-* output's rising edge draws its charge through RM and the dip in VL skews Q against QN
-XQV1 VCC VL VCC VEE npn13G2 Nx=10
-XQV2 VCC VL VCC VEE npn13G2 Nx=10
+* VL held to VCC by the collector junctions of four idle npn13G2, because an output's
+* rising edge draws its charge through RM and the dip in VL skews Q against QN. The
+* emitter sits on the base: with it on VCC the kit's model met a singular matrix at
+* Vce = 0 in some operating points at 125 C.
+XQV1 VCC VL VL VEE npn13G2 Nx=10
+XQV2 VCC VL VL VEE npn13G2 Nx=10
+XQV3 VCC VL VL VEE npn13G2 Nx=10
+XQV4 VCC VL VL VEE npn13G2 Nx=10
 
 * loads
 XRL1A VL rl1_1 VEE rsil w=1.5e-6 l=14.79e-6
