@@ -46,26 +46,27 @@ compose qlist values 0 1 1 1 0 0
 compose expect values 1 0 1 1 0 0
 
 * devices with their collector, base and emitter nets
-set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt qf1 qs1 qf2 qs2 qf1n qs1n qf2n qs2n qv1 qv2 qv3 qv4 )
-set cnets = ( qn q qn q xdut.ed xdut.eh xdut.tc vccd xdut.s1c xdut.f2c xdut.s2c vccd xdut.s1cn xdut.f2cn xdut.s2cn vccd vccd vccd vccd )
-set bnets = ( d dn q qn xdut.k2 xdut.kn2 vb clk vb xdut.k1 vb clkn vb xdut.kn1 vb xdut.vl xdut.vl xdut.vl xdut.vl )
-set enets = ( xdut.ed xdut.ed xdut.eh xdut.eh xdut.ct xdut.ct xdut.te xdut.k1 xdut.s1e xdut.k2 xdut.s2e xdut.kn1 xdut.s1en xdut.kn2 xdut.s2en xdut.vl xdut.vl xdut.vl xdut.vl )
+set names = ( qd1 qd2 qh1 qh2 qc1 qc2 qt qf1 qs1 qf2 qs2 qf1n qs1n qf2n qs2n )
+set cnets = ( qn q qn q xdut.ed xdut.eh xdut.tc vccd xdut.s1c xdut.f2c xdut.s2c vccd xdut.s1cn xdut.f2cn xdut.s2cn )
+set bnets = ( d dn q qn xdut.k2 xdut.kn2 vb clk vb xdut.k1 vb clkn vb xdut.kn1 vb )
+set enets = ( xdut.ed xdut.ed xdut.eh xdut.eh xdut.ct xdut.ct xdut.te xdut.k1 xdut.s1e xdut.k2 xdut.s2e xdut.kn1 xdut.s1en xdut.kn2 xdut.s2en )
 
 * stack level of each device: 0 data and hold, 1 clock, 2 tail, 3 followers and
-* their sinks, which all conduct in every state, 4 the idle junctions on VL
-compose level values 0 0 0 0 1 1 2 3 3 3 3 3 3 3 3 4 4 4 4
-compose needed values 1 1 1 8 0
-let count_devices = 19
+* their sinks, which all conduct in every state
+compose level values 0 0 0 0 1 1 2 3 3 3 3 3 3 3 3
+compose needed values 1 1 1 8
+let count_devices = 15
 
-let vce_all = vector(114)
-let vcb_all = vector(114)
-let ic_all = vector(114)
-let ib_all = vector(114)
+let vce_all = vector(90)
+let vcb_all = vector(90)
+let ic_all = vector(90)
+let ib_all = vector(90)
 let ib_on = vector(6)
 let qv = vector(6)
 let qnv = vector(6)
 let tail_all = vector(6)
 let supply_all = vector(6)
+let junction_all = vector(6)
 let sink1_all = vector(6)
 let sink2_all = vector(6)
 let bad = 0
@@ -138,7 +139,7 @@ foreach state $states
   * follower and sink does; a reverse-active device counts, so |Ic| is compared
   let on = abs(ic) ge 10e-6
   let lv = 0
-  while lv lt 5
+  while lv lt 4
     let count = count_devices * mean(on * (level eq lv))
     let want_count = needed[lv]
     if count ne want_count
@@ -163,6 +164,11 @@ foreach state $states
   let sink1_all[s] = (ic[8] + ic[12]) * 0.5e3
   let sink2_all[s] = (ic[10] + ic[14]) * 0.5e3
   let supply_all[s] = i(vcd)[last] * 1e3
+
+  * The four junction devices on VL are parallel, so extraction keeps no name for
+  * them. Their base and emitter are one net, so each sits at Vce = Vcb = VCC - VL
+  * and can't conduct forward.
+  let junction_all[s] = v(vccd)[last] - v(xdut.vl)[last]
   let s = s + 1
 end
 
@@ -172,6 +178,7 @@ end
 
 * per-device figures for the headroom table
 let k = 0
+let s = 0
 foreach state $states
   foreach device $names
     let vce = vce_all[k]
@@ -184,11 +191,17 @@ foreach state $states
     echo "{$state}_{$device}_ib_ua = $&ibd"
     let k = k + 1
   end
+  let junction = junction_all[s]
+  echo "{$state}_common_mode_drop_v = $&junction"
+  let s = s + 1
 end
 
 * swing in the track states (0, 1) and the hold states (2, 4), and the output's
 * high level below VCC, which places it in level S
 let vce_max = vecmax(vce_all)
+if vecmax(junction_all) gt vce_max
+  let vce_max = vecmax(junction_all)
+end
 let ib_min = vecmin(ib_on)
 let swing_track_q = qv[0] - qv[1]
 let swing_track_qn = qnv[1] - qnv[0]

@@ -21,7 +21,6 @@ LEVELS = {
         ("first follower sinks", [("qs1", "qs1n")]),
         ("second clock followers", [("qf2", "qf2n")]),
         ("second follower sinks", [("qs2", "qs2n")]),
-        ("junctions on VL", [("qv1", "qv2"), ("qv3", "qv4")]),
     ],
 }
 STATES = {

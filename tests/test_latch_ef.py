@@ -27,7 +27,7 @@ def dc(tmp_path_factory):
 
 def test_dc_summary_figures_come_from_the_device_table(dc):
     vce = {name: values[0] for name, values in dc.items() if name.endswith("_vce_v") and name != "vce_max_v"}
-    assert len(vce) == 114
+    assert len(vce) == 90
     assert one(dc, "vce_max_v") == pytest.approx(max(vce.values()), abs=1e-4)
 
     carrying = [one(dc, name[:-len("vce_v")] + "ib_ua") for name in vce
@@ -178,3 +178,20 @@ echo "swing_v = $&swing_v"
     assert 10 < sink_ff < 30
     hand_ps = (STATED_LOAD_FF + sink_ff) * 1e-15 * 0.24 / (one(figures, "sink_ma") * 1e-3) * 1e12
     assert one(figures, "fall_ps") == pytest.approx(hand_ps, rel=0.2)
+
+
+def test_common_mode_drop_in_every_state(dc):
+    for state in ("track1", "track0", "hold1d1", "hold1d0", "hold0d1", "hold0d0"):
+        assert one(dc, f"{state}_common_mode_drop_v") == pytest.approx(0.8, abs=0.05)
+
+
+def test_junction_devices_count_in_the_greatest_vce(tmp_path):
+    # a drop of VCC - VL lifted by 1 V stands above every device's Vce
+    change = [("let junction_all[s] = v(vccd)[last] - v(xdut.vl)[last]",
+               "let junction_all[s] = v(vccd)[last] - v(xdut.vl)[last] + 1")]
+    status, output, figures = run_deck(tmp_path, "ecl_latch_ef_dc.sp", change=change)
+    assert status == 0, output[-2000:]
+    drops = [one(figures, f"{state}_common_mode_drop_v") for state in
+             ("track1", "track0", "hold1d1", "hold1d0", "hold0d1", "hold0d0")]
+    assert one(figures, "vce_max_v") == pytest.approx(max(drops), abs=1e-4)
+    assert one(figures, "vce_max_v") > 1.7
