@@ -128,16 +128,21 @@ def tran(tmp_path_factory, request):
 
 # DC bench: its own figures
 
-def test_dc_summary_figures_come_from_the_device_table(dc):
+def check_summary(dc, devices, carrying_count):
+    """The DC bench's greatest Vce and least base current against its own device table."""
     vce = {name: values[0] for name, values in dc.items() if name.endswith("_vce_v") and name != "vce_max_v"}
-    assert len(vce) == 42
+    assert len(vce) == devices
     assert one(dc, "vce_max_v") == pytest.approx(max(vce.values()), abs=1e-4)
 
     carrying = [one(dc, name[:-len("vce_v")] + "ib_ua") for name in vce
                 if abs(one(dc, name[:-len("vce_v")] + "ic_ma")) >= 0.01]
-    assert len(carrying) == 18
+    assert len(carrying) == carrying_count
     assert one(dc, "ib_min_ua") == pytest.approx(min(carrying), rel=1e-4)
     assert len(dc["swing_v"]) == 4
+
+
+def test_dc_summary_figures_come_from_the_device_table(dc):
+    check_summary(dc, 42, 18)
 
 
 # DC bench against hand calculations and single-device runs at typ and 27 C

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from test_benches import BIAS, ROOT, VCC, faulty, one, rsil_drop, run_deck, run_text, single_device
+from test_benches import BIAS, ROOT, VCC, check_summary, faulty, one, rsil_drop, run_deck, run_text, single_device
 
 SCHEMATIC = ROOT / "cells" / "ecl_latch_ef" / "ecl_latch_ef.spice"
 
@@ -26,15 +26,8 @@ def dc(tmp_path_factory):
 # DC bench: its own figures
 
 def test_dc_summary_figures_come_from_the_device_table(dc):
-    vce = {name: values[0] for name, values in dc.items() if name.endswith("_vce_v") and name != "vce_max_v"}
-    assert len(vce) == 90
-    assert one(dc, "vce_max_v") == pytest.approx(max(vce.values()), abs=1e-4)
-
-    carrying = [one(dc, name[:-len("vce_v")] + "ib_ua") for name in vce
-                if abs(one(dc, name[:-len("vce_v")] + "ic_ma")) >= 0.01]
-    assert len(carrying) == 66
-    assert one(dc, "ib_min_ua") == pytest.approx(min(carrying), rel=1e-4)
-    assert len(dc["swing_v"]) == 4
+    # 15 devices in 6 states; in each, 3 of the latch and 8 followers and sinks carry current
+    check_summary(dc, 90, 66)
 
 
 def test_follower_and_sink_currents_are_the_device_currents(dc):
