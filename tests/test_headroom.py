@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -314,3 +315,12 @@ def test_limits_without_corners_fail(tmp_path):
     sheet_file(tmp_path)
     with pytest.raises(Failure, match="no \\[\\[corner\\]\\] entries"):
         write_headroom(tmp_path, CELL, "run")
+
+
+@pytest.mark.parametrize("cell", sorted(LEVELS))
+def test_levels_name_every_device_of_the_dc_bench_once(cell):
+    bench = (Path(__file__).parent.parent / "benches" / f"{cell}_dc.sp").read_text()
+    names = re.search(r"^set names = \( (.*) \)$", bench, re.M)[1].split()
+    listed = [device for _, pairs in LEVELS[cell] for pair in pairs for device in pair]
+    assert sorted(listed) == sorted(names)
+    assert len(set(listed)) == len(listed)
