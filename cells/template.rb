@@ -21,6 +21,7 @@ module Ithaca
 
   VIA = 0.19
   VIA_ENCLOSURE = 0.05
+  CUT_PITCH = 0.41
 
   # Rail ends: two columns of cuts, rows at 0.48 so that the cuts of two abutted cells keep V1.b1
   RAIL_PAD = 0.8
@@ -117,6 +118,20 @@ module Ithaca
       cut("Via2", x, y)
       pad("Metal2", x, y)
       pad("Metal3", x, y)
+    end
+
+    # Via1 (level 1) or Via2 (level 2) cuts in columns and rows, with one landing
+    # rectangle below and above the whole block
+    def cut_block(level, x, y, columns, rows)
+      cut_layer, lower, upper = level == 1 ? %w[Via1 Metal1 Metal2] : %w[Via2 Metal2 Metal3]
+      first_x = x - (columns - 1) * CUT_PITCH / 2.0
+      first_y = y - (rows - 1) * CUT_PITCH / 2.0
+      columns.times do |column|
+        rows.times { |line| cut(cut_layer, first_x + column * CUT_PITCH, first_y + line * CUT_PITCH) }
+      end
+      half_x = ((columns - 1) * CUT_PITCH + VIA) / 2.0 + VIA_ENCLOSURE
+      half_y = ((rows - 1) * CUT_PITCH + VIA) / 2.0 + VIA_ENCLOSURE
+      [lower, upper].each { |metal| rect(metal, x - half_x, y - half_y, x + half_x, y + half_y) }
     end
 
     def pad(layer_name, x, y)

@@ -33,23 +33,23 @@ IRS1E 0 rs1e_0 1.4m
 XRS1E0 rs1e_0 rs1e_1 0 rsil w=1.0e-6 l=13.07e-6
 XRS1E1 rs1e_1 0 0 rsil w=1.0e-6 l=13.07e-6
 
-IRF2C 0 rf2c_0 1.2m
+IRF2C 0 rf2c_0 1.3m
 XRF2C0 rf2c_0 rf2c_1 0 rsil w=1.0e-6 l=21.57e-6
 XRF2C1 rf2c_1 rf2c_2 0 rsil w=1.0e-6 l=21.57e-6
 XRF2C2 rf2c_2 rf2c_3 0 rsil w=1.0e-6 l=21.57e-6
 XRF2C3 rf2c_3 rf2c_4 0 rsil w=1.0e-6 l=21.57e-6
 XRF2C4 rf2c_4 0 0 rsil w=1.0e-6 l=21.57e-6
 
-IRS2C 0 rs2c_0 1.2m
+IRS2C 0 rs2c_0 1.3m
 XRS2C0 rs2c_0 rs2c_1 0 rsil w=1.0e-6 l=19.29e-6
 XRS2C1 rs2c_1 rs2c_2 0 rsil w=1.0e-6 l=19.29e-6
 XRS2C2 rs2c_2 rs2c_3 0 rsil w=1.0e-6 l=19.29e-6
 XRS2C3 rs2c_3 rs2c_4 0 rsil w=1.0e-6 l=19.29e-6
 XRS2C4 rs2c_4 0 0 rsil w=1.0e-6 l=19.29e-6
 
-IRS2E 0 rs2e_0 1.2m
-XRS2E0 rs2e_0 rs2e_1 0 rsil w=1.0e-6 l=15.86e-6
-XRS2E1 rs2e_1 0 0 rsil w=1.0e-6 l=15.86e-6
+IRS2E 0 rs2e_0 1.3m
+XRS2E0 rs2e_0 rs2e_1 0 rsil w=1.0e-6 l=14.00e-6
+XRS2E1 rs2e_1 0 0 rsil w=1.0e-6 l=14.00e-6
 
 .control
 foreach temp -40 27 125
@@ -67,11 +67,11 @@ foreach temp -40 27 125
   echo "rs1c_ohm_$temp = $&r"
   let r = v(rs1e_0) / 1.4m
   echo "rs1e_ohm_$temp = $&r"
-  let r = v(rf2c_0) / 1.2m
+  let r = v(rf2c_0) / 1.3m
   echo "rf2c_ohm_$temp = $&r"
-  let r = v(rs2c_0) / 1.2m
+  let r = v(rs2c_0) / 1.3m
   echo "rs2c_ohm_$temp = $&r"
-  let r = v(rs2e_0) / 1.2m
+  let r = v(rs2e_0) / 1.3m
   echo "rs2e_ohm_$temp = $&r"
 end
 .endc

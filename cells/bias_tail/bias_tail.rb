@@ -9,7 +9,7 @@ load File.join(File.dirname(File.expand_path(__FILE__)), "..", "template.rb")
 # also collide when their cell ends lie one to three sites apart.
 SITES = 200
 POLY_SPACE = 0.18
-PITCH = 0.41
+PITCH = Ithaca::CUT_PITCH
 VB_Y = Ithaca::VB_Y
 
 # Wire currents in mA, the operating point of the schematic at -40 C and 4.2 V with 16
@@ -88,17 +88,8 @@ def names(prefix, count)
   count == 1 ? [prefix] : Array.new(count) { |index| prefix + (65 + index).chr }
 end
 
-# cut block with its landings
 def vias(row, level, x, y, columns, rows)
-  cut, lower, upper = level == 1 ? %w[Via1 Metal1 Metal2] : %w[Via2 Metal2 Metal3]
-  first_x = x - (columns - 1) * PITCH / 2.0
-  first_y = y - (rows - 1) * PITCH / 2.0
-  columns.times do |column|
-    rows.times { |line| row.cut(cut, first_x + column * PITCH, first_y + line * PITCH) }
-  end
-  half_x = ((columns - 1) * PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE
-  half_y = ((rows - 1) * PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE
-  [lower, upper].each { |metal| row.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y) }
+  row.cut_block(level, x, y, columns, rows)
 end
 
 # Metal1 across two heads, as tall as the current needs

@@ -13,7 +13,6 @@ CENTRE = SITES * Ithaca::SITE_WIDTH / 2
 TRACK = Ithaca::SITE_WIDTH
 VB_Y = Ithaca::VB_Y
 RAIL_INNER = Ithaca::ROW_HEIGHT - Ithaca::RAIL_WIDTH / 2.0
-PITCH = 0.41
 POLY_SPACE = 0.18
 THIN = 0.3
 
@@ -79,17 +78,8 @@ def names(prefix, count)
   Array.new(count) { |index| prefix + (65 + index).chr }
 end
 
-# cut block with its landings
 def vias(row, level, x, y, columns, rows)
-  cut, lower, upper = level == 1 ? %w[Via1 Metal1 Metal2] : %w[Via2 Metal2 Metal3]
-  first_x = x - (columns - 1) * PITCH / 2.0
-  first_y = y - (rows - 1) * PITCH / 2.0
-  columns.times do |column|
-    rows.times { |line| row.cut(cut, first_x + column * PITCH, first_y + line * PITCH) }
-  end
-  half_x = ((columns - 1) * PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE
-  half_y = ((rows - 1) * PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE
-  [lower, upper].each { |metal| row.rect(metal, x - half_x, y - half_y, x + half_x, y + half_y) }
+  row.cut_block(level, x, y, columns, rows)
 end
 
 # One side of the cell, drawn in the left half's coordinates and mirrored about the
@@ -207,7 +197,7 @@ def phase(row, sign, suffix)
       side.upright(name, 1.0, length, edges[first + index][0], STAND)
     end
   end
-  rs2e = place.call("XRS2E#{suffix}", 2, 15.86, 0)
+  rs2e = place.call("XRS2E#{suffix}", 2, 14.0, 0)
   rs2c = place.call("XRS2C#{suffix}", 5, 19.29, 2)
   rs1c = place.call("XRS1C#{suffix}", 8, 21.04, 7)
   rf2c = names("XRF2C#{suffix}", 5).reverse.each_with_index.map do |name, index|
@@ -262,14 +252,18 @@ def phase(row, sign, suffix)
   side.vias(1, edge[2], head.top - 0.35, 2, 2)
   side.rect("Metal2", edge[2] - 0.375, k1_y - 0.375, edge[2] + 0.375, head.top)
 
-  # K2 out of QF2's emitter on Metal1, over RS2E, to RS2C's first top
+  # K2 out of QF2's emitter on Metal1, then on Metal2 over RS2E to RS2C's first top. The
+  # step up lies between RS2E and S1C, because RS2E's joined tops are level with the
+  # emitter and would short to a Metal1 line.
   emitter = qf2["E"]
   edge = edges[2]
-  side.rect("Metal1", edge[0], emitter.bottom, column_x, emitter.top)
-  side.vias(1, edge[2], emitter.center.y, 2, 2)
+  hop_x = edges[0][1] + 0.8
+  side.rect("Metal1", hop_x - 0.35, emitter.bottom, column_x, emitter.top)
+  side.vias(1, hop_x, emitter.center.y, 2, 2)
+  side.rect("Metal2", edge[2] - 0.375, emitter.center.y - 0.375, hop_x + 0.35, emitter.center.y + 0.375)
   head = rs2c.first["high"]
   side.vias(1, edge[2], head.top - 0.35, 2, 2)
-  side.rect("Metal2", edge[2] - 0.375, emitter.center.y - 0.35, edge[2] + 0.375, head.top)
+  side.rect("Metal2", edge[2] - 0.375, emitter.center.y - 0.375, edge[2] + 0.375, head.top)
 
   # K2 to the clock pair's base, on Metal3 across the QV emitter strips
   k2_x = column_x + 0.6

@@ -69,8 +69,8 @@ XRS2CC rs2c_2 rs2c_3 VEE rsil w=1.0e-6 l=19.29e-6
 XRS2CD rs2c_3 rs2c_4 VEE rsil w=1.0e-6 l=19.29e-6
 XRS2CE rs2c_4 S2C VEE rsil w=1.0e-6 l=19.29e-6
 XQS2 S2C VB S2E VEE npn13G2 Nx=1
-XRS2EA S2E rs2e_1 VEE rsil w=1.0e-6 l=15.86e-6
-XRS2EB rs2e_1 VEE VEE rsil w=1.0e-6 l=15.86e-6
+XRS2EA S2E rs2e_1 VEE rsil w=1.0e-6 l=14.00e-6
+XRS2EB rs2e_1 VEE VEE rsil w=1.0e-6 l=14.00e-6
 
 * CLKN: first follower and its sink, whose collector rsil takes the spare voltage
 XQF1N VCC CLKN KN1 VEE npn13G2 Nx=1
@@ -98,7 +98,7 @@ XRS2CNC rs2cn_2 rs2cn_3 VEE rsil w=1.0e-6 l=19.29e-6
 XRS2CND rs2cn_3 rs2cn_4 VEE rsil w=1.0e-6 l=19.29e-6
 XRS2CNE rs2cn_4 S2CN VEE rsil w=1.0e-6 l=19.29e-6
 XQS2N S2CN VB S2EN VEE npn13G2 Nx=1
-XRS2ENA S2EN rs2en_1 VEE rsil w=1.0e-6 l=15.86e-6
-XRS2ENB rs2en_1 VEE VEE rsil w=1.0e-6 l=15.86e-6
+XRS2ENA S2EN rs2en_1 VEE rsil w=1.0e-6 l=14.00e-6
+XRS2ENB rs2en_1 VEE VEE rsil w=1.0e-6 l=14.00e-6
 
 .ends ecl_latch_ef
