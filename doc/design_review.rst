@@ -24,7 +24,7 @@ First review
      - The off clock device of the EF latch sees about 2 Vbe + 0.3 V, over BVCEO.
      - high
      - One rsil above both loads drops the common mode by about 0.8 V (level S), and current sources get a collector rsil.
-     - ecl_latch_ef is not built yet (pending ``ecl:spec:ecl_latch_ef_*``). The probe of the second review (case 2 below) gives 1.50 V at most.
+     - ``ecl_latch_ef_vce`` and ``ecl_latch_ef_ib`` at -40, 27 and 125 C and 3.8 and 4.2 V at both corners, on the extracted cell with VB from bias_tail (``signoff run`` on commit e535bcf). The off clock device reaches 1.46 V at most (slow, -40 C, 3.8 V), and the headroom table of the ecl_latch_ef datasheet lists it at every point beside every follower and sink. The fault ``follower_emitter_cut`` cuts the emitter of one clock follower in the macro and is caught by ``lvs``.
    * - 3
      - bias_tail had no topology that works over temperature and supply.
      - medium
@@ -54,7 +54,7 @@ First review
      - An emitter follower falls at I/C, so a weak follower eats the skew budget.
      - medium
      - Follower current at least 0.15 V x C_L / 4.5 ps, and a stated bench load.
-     - The ``*_skew`` rows and the follower fall-time test, with the EF latch.
+     - ``ecl_latch_ef_skew`` and ``ecl_latch_ef_skew_mismatch`` (at most 0.66 ps, and -2.39 to 1.87 ps in 30 samples, on commit e535bcf), and ``test_follower_fall_time_against_the_hand_estimate``, which compares the second clock follower's 10% to 90% fall into 20 fF with (C_L + C_sink) x 0.24 V / I within 20% (7.14 ps against 7.37 ps). The test showed that the sink's collector rsil puts about 20 fF of its own behind the follower, which the hand estimate must count, so the ecl_latch_ef datasheet sizes each follower from a measured load that includes it. The XOR's A-to-B row waits for ecl_xor2.
    * - 9
      - A transient adds no device noise, so the added jitter reads as zero.
      - medium
@@ -64,7 +64,7 @@ First review
      - The EF latch tail saturated at 3.42 V and -40 C.
      - high
      - VCC is 4.0 V with a 5% range, and the common-mode drop is 0.8 V.
-     - ``ecl_latch_noef_vce`` and ``ecl_latch_noef_ib`` at 3.8 and 4.2 V and every temperature. The latch's tail collector rsil is 411 ohm at 2 mA, typ and 27 C (``benches/probes/rsil_values.sp`` on commit 11c1b19). It keeps the tail between 0.75 V and 1.43 V of Vce over both corners, -40 to 125 C and 3.8 to 4.2 V (the 130-point supply grid of the ecl_latch_noef datasheet, on the extracted latch at commit 11c1b19). The EF rows wait for ecl_latch_ef.
+     - ``ecl_latch_noef_vce`` and ``ecl_latch_noef_ib`` at 3.8 and 4.2 V and every temperature. The latch's tail collector rsil is 411 ohm at 2 mA, typ and 27 C (``benches/probes/rsil_values.sp`` on commit 11c1b19). It keeps the tail between 0.75 V and 1.43 V of Vce over both corners, -40 to 125 C and 3.8 to 4.2 V (the 130-point supply grid of the ecl_latch_noef datasheet, on the extracted latch at commit 11c1b19). In ecl_latch_ef the tail is 0.49 V forward at slow, -40 C and 3.8 V, and V_RE holds: the swing there is 0.287 V and the tail 2.17 mA, against 2.26 mA at 4.2 V (``ecl_latch_ef_vce``, ``ecl_latch_ef_ib`` and ``ecl_latch_ef_swing`` on commit e535bcf, and the headroom table of its datasheet, which lists the tail's Vcb).
    * - 11
      - A V_RE made from a difference of Vbe values alone is proportional to absolute temperature.
      - high
@@ -91,7 +91,7 @@ Each case was run as the shortest simulation that shows it, with the kit's model
    * - 2
      - The EF latch's off clock device stays above 1.6 V whatever the follower current, because its collector floats to the idle pair's emitter.
      - held for the old architecture, already handled
-     - ``benches/probes/review_ef_off_clock.sp`` gave 2.18 V at -40 C and 4.2 V without a common-mode drop. With one rsil of about 400 ohm above the loads (0.75 V drop) it gave 1.19 to 1.50 V over both corners, -40 to 125 C and both supply ends, the greatest at wcs and -40 C. The cell is pending as ``ecl:spec:ecl_latch_ef_*``, whose reason carries the rule.
+     - ``benches/probes/review_ef_off_clock.sp`` gave 2.18 V at -40 C and 4.2 V without a common-mode drop. With one rsil of about 400 ohm above the loads (0.75 V drop) it gave 1.19 to 1.50 V over both corners, -40 to 125 C and both supply ends, the greatest at wcs and -40 C. The built cell gives 1.46 V at most on its extracted netlist (finding 2 above).
    * - 3
      - ngspice adds no device noise in a transient, so a jitter bench on a noisy clock alone reports no added jitter.
      - held, not built yet
