@@ -11,7 +11,7 @@ The unit run is one transient of the extracted ecl_latch_noef, the deck ``benche
 Stage table
 -----------
 
-The times are those that ``.ci/run`` printed on a clean clone of main at commit f03a680, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef and bias_tail finished.
+The times are those that ``.ci/run`` printed on a clean clone of main at commit 8a3f95c, pinned to two cores with ``taskset -c 0,1``, with ecl_latch_noef, ecl_latch_ef and bias_tail finished.
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +24,19 @@ The times are those that ``.ci/run`` printed on a clean clone of main at commit 
      - 1.0 s
      - the unit above, one thread
    * - install
-     - 1 s
+     - 2 s
      - pytest from PyPI, tool check
    * - unit tests
-     - 65 s
-     - pytest, with the KLayout runs of the build tests and the ngspice runs of the bench tests of both cells
+     - 152 s
+     - pytest, with the KLayout runs of the build tests and the ngspice runs of the bench tests of the three cells
    * - cell build
-     - 2 s
-     - two KLayout macro runs
+     - 5 s
+     - three KLayout macro runs
    * - signoff run
-     - 139 s
-     - drc, abutment, lvs, pex and lef of both cells, logic of the latch, the latch's DC bench (six states, each run twice) at 18 points, its transient at 2 corners and 30 mismatch samples, bias_tail's DC bench at 14 points and its start-up bench at 6, and 3 faults
+     - 342 s
+     - drc, abutment, lvs, pex and lef of the three cells, logic of both latches, each latch's DC bench (six states, each run twice) at 18 points, its transient at 2 corners and 30 mismatch samples, bias_tail's DC bench at 14 points and its start-up bench at 6, and 4 faults
    * - Total
-     - 207 s
+     - 501 s
      -
 
 Liberty, the routed block and the divider studies are not built yet, so their stages are still missing from the table (pending ``ithaca:budget:ci_time``).
