@@ -2,7 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-CELLS ?= ecl_latch_noef ecl_latch_ef bias_tail
+CELLS ?= ecl_latch_noef ecl_latch_ef ecl_xor2 bias_tail
 export PDK_ROOT ?= /opt/pdk
 
 # run a step and print its wall time
