@@ -32,7 +32,7 @@ compose expect values 0 1 1 0
 * devices with their collector, base and emitter nets
 set names = ( qa1 qa2 qa3 qa4 qb1 qb2 qt qf qs qfn qsn )
 set cnets = ( y yn yn y xdut.eb xdut.ebn xdut.tc vccd xdut.sc vccd xdut.scn )
-set bnets = ( a an a an xdut.bs xdut.bns vb b vb bn vb )
+set bnets = ( xdut.ai xdut.ain xdut.ai xdut.ain xdut.bs xdut.bns vb b vb bn vb )
 set enets = ( xdut.eb xdut.eb xdut.ebn xdut.ebn xdut.ct xdut.ct xdut.te xdut.bs xdut.se xdut.bns xdut.sen )
 
 * stack level of each device: 0 upper pairs, 1 lower pair, 2 tail, 3 followers and

@@ -8,11 +8,18 @@ XRL1B rl1_1 Y VEE rsil w=1.5e-6 l=14.79e-6
 XRL2A VCC rl2_1 VEE rsil w=1.5e-6 l=14.79e-6
 XRL2B rl2_1 YN VEE rsil w=1.5e-6 l=14.79e-6
 
+* A reaches the upper pairs through 200 ohm of rsil, which slows the A path to the
+* B path's delay through the follower and the lower pair
+XRAA A ra_1 VEE rsil w=1.0e-6 l=13.00e-6
+XRAB ra_1 AI VEE rsil w=1.0e-6 l=13.00e-6
+XRANA AN ran_1 VEE rsil w=1.0e-6 l=13.00e-6
+XRANB ran_1 AIN VEE rsil w=1.0e-6 l=13.00e-6
+
 * upper pairs with cross-connected collectors: EB steers when B is high, EBN when low
-XQA1 Y A EB VEE npn13G2 Nx=1
-XQA2 YN AN EB VEE npn13G2 Nx=1
-XQA3 YN A EBN VEE npn13G2 Nx=1
-XQA4 Y AN EBN VEE npn13G2 Nx=1
+XQA1 Y AI EB VEE npn13G2 Nx=1
+XQA2 YN AIN EB VEE npn13G2 Nx=1
+XQA3 YN AI EBN VEE npn13G2 Nx=1
+XQA4 Y AIN EBN VEE npn13G2 Nx=1
 
 * lower pair, driven one Vbe down by the followers
 XQB1 EB BS CT VEE npn13G2 Nx=1
