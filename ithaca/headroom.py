@@ -22,6 +22,13 @@ LEVELS = {
         ("second clock followers", [("qf2", "qf2n")]),
         ("second follower sinks", [("qs2", "qs2n")]),
     ],
+    "ecl_xor2": [
+        ("upper pairs", [("qa1", "qa2"), ("qa3", "qa4")]),
+        ("lower pair", [("qb1", "qb2")]),
+        ("tail", [("qt",)]),
+        ("B followers", [("qf", "qfn")]),
+        ("follower sinks", [("qs", "qsn")]),
+    ],
 }
 STATES = {
     "ecl_latch_noef": {
@@ -34,6 +41,12 @@ STATES = {
     },
 }
 STATES["ecl_latch_ef"] = STATES["ecl_latch_noef"]
+STATES["ecl_xor2"] = {
+    "a0b0": "A low, B low, Y low",
+    "a0b1": "A low, B high, Y high",
+    "a1b0": "A high, B low, Y high",
+    "a1b1": "A high, B high, Y low",
+}
 QUANTITIES = ("vce_v", "vcb_v", "ic_ma", "ib_ua")
 ON_CURRENT_MA = 0.01
 

@@ -69,6 +69,16 @@ def one(figures, name):
     return figures[name][0]
 
 
+def rsil_pieces(cell, prefix):
+    """Lengths and width in um of a cell's rsil pieces whose names are prefix plus a letter."""
+    found = re.findall(rf"^X{prefix}[A-Z]? \S+ \S+ \S+ rsil w=(\S+)e-6 l=(\S+)e-6$",
+                       schematic_of(cell).read_text(), re.M)
+    assert found, prefix
+    widths = {float(width) for width, _ in found}
+    assert len(widths) == 1
+    return [float(length) for _, length in found], widths.pop()
+
+
 def faulty(tmp_path, old, new, cell="ecl_latch_noef"):
     text = schematic_of(cell).read_text()
     assert old in text

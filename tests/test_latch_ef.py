@@ -2,18 +2,14 @@ import re
 
 import pytest
 
-from test_benches import BIAS, ROOT, VCC, check_summary, faulty, one, rsil_drop, run_deck, run_text, single_device
+from test_benches import (BIAS, ROOT, VCC, check_summary, faulty, one, rsil_drop, rsil_pieces, run_deck, run_text,
+                          single_device)
 
 SCHEMATIC = ROOT / "cells" / "ecl_latch_ef" / "ecl_latch_ef.spice"
 
 
 def pieces(prefix):
-    """Lengths and width in um of the rsil pieces whose instance names are prefix plus a letter."""
-    found = re.findall(rf"^X{prefix}[A-Z]? \S+ \S+ \S+ rsil w=(\S+)e-6 l=(\S+)e-6$", SCHEMATIC.read_text(), re.M)
-    assert found, prefix
-    widths = {float(width) for width, _ in found}
-    assert len(widths) == 1
-    return [float(length) for _, length in found], widths.pop()
+    return rsil_pieces("ecl_latch_ef", prefix)
 
 
 @pytest.fixture(scope="module")

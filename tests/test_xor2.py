@@ -1,0 +1,223 @@
+import pytest
+
+from test_benches import (BIAS, VCC, check_summary, crossing, faulty, one, rsil_drop, rsil_pieces, run_deck, run_text,
+                          schematic_of, single_device)
+
+CELL = "ecl_xor2"
+
+
+@pytest.fixture(scope="module")
+def dc(tmp_path_factory):
+    status, output, figures = run_deck(tmp_path_factory.mktemp("dc_xor"), "ecl_xor2_dc.sp")
+    assert status == 0 and "Error" not in output, output[-2000:]
+    return figures
+
+
+@pytest.fixture(scope="module")
+def tran(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tran_xor")
+    dump = "tran 0.2p 1000p\nwrdata waves.txt v(a) v(an) v(b) v(bn) v(y) v(yn)\n"
+    status, output, figures = run_deck(folder, "ecl_xor2_tran.sp", change=[("tran 0.2p 1000p\n", dump)])
+    assert status == 0 and "Error" not in output, output[-2000:]
+    return folder, figures
+
+
+# DC bench
+
+def test_dc_summary_figures_come_from_the_device_table(dc):
+    # 11 devices in 4 states; in each, one device of each of 3 levels and 4 followers and sinks carry current
+    check_summary(dc, 44, 28)
+
+
+def test_dc_swing_and_tail_against_the_hand_calculation(dc):
+    assert one(dc, "tail_ma") == pytest.approx(2.0, rel=0.05)
+    for swing in dc["swing_v"]:
+        assert swing == pytest.approx(0.30, rel=0.05)
+
+
+def test_tail_vce_against_the_hand_calculation(dc, tmp_path):
+    # with B high, CT sits a follower's and a lower device's Vbe below B
+    def vbe(device):
+        return single_device(tmp_path / device, one(dc, f"a0b1_{device}_ic_ma"), one(dc, f"a0b1_{device}_vce_v"))[0]
+
+    tail_ma = one(dc, "a0b1_qt_ic_ma")
+    emitter_ma = tail_ma + one(dc, "a0b1_qt_ib_ua") / 1000
+    drop_rtc = rsil_drop(tmp_path / "rtc", rsil_pieces(CELL, "RTC")[0], tail_ma, rsil_pieces(CELL, "RTC")[1])
+    v_re = rsil_drop(tmp_path / "re", rsil_pieces(CELL, "RE")[0], emitter_ma, rsil_pieces(CELL, "RE")[1])
+
+    expected = VCC - vbe("qf") - vbe("qb1") - drop_rtc - v_re
+    assert expected == pytest.approx(1.1, abs=0.15)
+    assert one(dc, "a0b1_qt_vce_v") == pytest.approx(expected, abs=0.01)
+
+
+def stops(status, output, figures, message):
+    assert status != 0
+    assert message in output
+    for figure in ("vce_max_v", "ib_min_ua", "swing_v", "tail_ma", "a0b0_qt_vce_v"):
+        assert figure not in figures
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("XQA1 Y AI EB", "XQA1 YN AI EB", "Error: a1b1 gives Y - YN = "),
+    ("XQT TC VB TE", "XQT TC VEE TE", "Error: a0b0 has 0 devices carrying 10 uA or more at stack level 2"),
+    ("XQS SC VB SE", "XQS SC VEE SE", "Error: a0b0 has 2 devices carrying 10 uA or more at stack level 3, not 4"),
+], ids=["upper_collector_on_the_wrong_load", "dead_tail", "dead_follower_sink"])
+def test_broken_xor_stops_the_dc_bench(tmp_path, old, new, message):
+    stops(*run_deck(tmp_path, "ecl_xor2_dc.sp", faulty(tmp_path, old, new, CELL)), message)
+
+
+def test_failed_operating_point_stops_the_dc_bench(tmp_path):
+    change = [("VEE vee 0 0\n", "VEE vee 0 0\nVCC2 vcc 0 4.5\n")]
+    stops(*run_deck(tmp_path, "ecl_xor2_dc.sp", change=change), "Error: the operating point of a0b0 failed")
+
+
+def test_dc_bench_without_the_cell_fails(tmp_path):
+    status, output, figures = run_deck(tmp_path, "ecl_xor2_dc.sp", tmp_path / "absent.spice")
+    assert "vce_max_v" not in figures
+    assert status != 0 or "rror" in output
+
+
+# transient bench
+
+EVENTS = [  # input edge start, input that moves, counted
+    (100e-12, "a", True), (200e-12, "a", True), (300e-12, "b", True), (400e-12, "a", True),
+    (500e-12, "a", True), (600e-12, "b", True), (700e-12, "a", False), (800e-12, "b", True), (900e-12, "b", True),
+]
+
+
+def waves(folder):
+    rows = [list(map(float, line.split())) for line in (folder / "waves.txt").read_text().splitlines()]
+    columns = list(zip(*rows))
+    return {name: columns[2 * index + 1] for index, name in enumerate(("a", "an", "b", "bn", "y", "yn"))}, columns[0]
+
+
+def test_delays_against_a_second_measurement(tran):
+    # differential crossings found in the written waveforms, event by event
+    folder, figures = tran
+    signal, time = waves(folder)
+    output = [y - yn for y, yn in zip(signal["y"], signal["yn"])]
+    worst = {"a": -1.0, "b": -1.0}
+    for number, (start, mover, counted) in enumerate(EVENTS):
+        moving = [p - n for p, n in zip(signal[mover], signal[mover + "n"])]
+        rising_in = moving[min(range(len(time)), key=lambda i: abs(time[i] - start - 20e-12))] > 0
+        rising_out = output[min(range(len(time)), key=lambda i: abs(time[i] - start - 50e-12))] > 0
+        delay = (crossing(time, output, 0.0, start, rising_out) - crossing(time, moving, 0.0, start, rising_in)) * 1e12
+        if counted:
+            assert 1 < delay < 20
+            assert one(figures, f"event{number}_delay_ps") == pytest.approx(delay, abs=0.1)
+            worst[mover] = max(worst[mover], delay)
+    assert one(figures, "a_to_y_ps") == pytest.approx(worst["a"], abs=0.1)
+    assert one(figures, "b_to_y_ps") == pytest.approx(worst["b"], abs=0.1)
+    assert one(figures, "ab_delay_diff_ps") == pytest.approx(abs(worst["b"] - worst["a"]), abs=0.1)
+
+
+def test_skew_against_a_second_measurement(tran):
+    folder, figures = tran
+    signal, time = waves(folder)
+    window = [index for index, moment in enumerate(time) if moment >= 50e-12]
+    mids = {name: (max(signal[name][i] for i in window) + min(signal[name][i] for i in window)) / 2
+            for name in ("y", "yn")}
+    for number, (start, _, counted) in enumerate(EVENTS):
+        if not counted:
+            continue
+        rising = signal["y"][min(range(len(time)), key=lambda i: abs(time[i] - start - 50e-12))] > mids["y"]
+        t_y = crossing(time, signal["y"], mids["y"], start, rising)
+        t_yn = crossing(time, signal["yn"], mids["yn"], start, not rising)
+        assert one(figures, f"event{number}_skew_ps") == pytest.approx((t_y - t_yn) * 1e12, abs=0.1)
+
+
+@pytest.mark.parametrize("value, expected", [("n - 4.5", -4.5), ("4.5 - n", 4.5), ("(n - 4) * (n - 4) - 7", 9)],
+                         ids=["first_negative", "first_positive", "last_positive"])
+def test_skew_is_the_signed_edge_of_largest_magnitude(tmp_path, value, expected):
+    # counted events are 0 to 5, 7 and 8
+    change = [("let skew[n] = (t_y - t_yn) * 1e12", f"let skew[n] = {value}")]
+    status, output, figures = run_deck(tmp_path, "ecl_xor2_tran.sp", change=change)
+    assert status == 0, output[-2000:]
+    assert one(figures, "skew_ps") == expected
+
+
+@pytest.mark.parametrize("value, a_worst, b_worst", [("10 + n", 14, 18), ("20 - n", 20, 18)],
+                         ids=["b_slower", "a_slower"])
+def test_ab_difference_is_the_gap_between_the_worse_edges(tmp_path, value, a_worst, b_worst):
+    # A moves in events 0, 1, 3, 4 (and the uncounted 6), B in 2, 5, 7 and 8
+    change = [("let delay[n] = (t_out - t_in) * 1e12", f"let delay[n] = {value}")]
+    status, output, figures = run_deck(tmp_path, "ecl_xor2_tran.sp", change=change)
+    assert status == 0, output[-2000:]
+    assert one(figures, "a_to_y_ps") == a_worst
+    assert one(figures, "b_to_y_ps") == b_worst
+    assert one(figures, "ab_delay_diff_ps") == abs(b_worst - a_worst)
+
+
+@pytest.mark.parametrize("change, message", [
+    ([("meas tran t_yn when v(yn)=ynmid rise=1", "meas tran t_yn when v(yn)=5 rise=1")],
+     "Error: a crossing of event 1 after"),
+    ([("CWY y vee 10f", "CWY y vee 600f"), ("CWYN yn vee 10f", "CWYN yn vee 600f")], "Error: Y - YN is"),
+    ([("VB b 0 pwl(0 {lo} 300p {lo}", "VB b 0 pwl(0 {hi} 300p {hi}")], "where Y must be"),
+], ids=["missing_edge", "slow_output", "wrong_value"])
+def test_failed_measurement_stops_the_transient_bench(tmp_path, change, message):
+    status, output, figures = run_deck(tmp_path, "ecl_xor2_tran.sp", change=change)
+    assert status != 0 and message in output
+    assert not {"skew_ps", "ab_delay_diff_ps", "a_to_y_ps", "b_to_y_ps"} & set(figures)
+
+
+def test_short_swing_stops_the_transient_bench(tmp_path):
+    # a 0.2 V input swing leaves the outputs short of 0.25 V
+    change = [(".param vdd=4.0 swing=0.3", ".param vdd=4.0 swing=0.12")]
+    status, output, figures = run_deck(tmp_path, "ecl_xor2_tran.sp", change=change)
+    assert status != 0 and "Error:" in output
+    assert "ab_delay_diff_ps" not in figures
+
+
+def single_path_delay(folder, mover, other_high):
+    """Worse of the two edges from one input's 50% point to Y's, with the other input held."""
+    held = {"a": "b", "b": "a"}[mover]
+    level = VCC if other_high else VCC - 0.3
+    text = f"""one path of ecl_xor2
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.include {schematic_of(CELL)}
+.include {BIAS}
+.option rshunt=1e12
+VCC vcc 0 {VCC}
+VEE vee 0 0
+XVB vcc vee vb bias_tail
+V{mover} {mover} 0 pwl(0 {VCC - 0.3} 100p {VCC - 0.3} 110p {VCC} 300p {VCC} 310p {VCC - 0.3})
+V{mover}n {mover}n 0 pwl(0 {VCC} 100p {VCC} 110p {VCC - 0.3} 300p {VCC - 0.3} 310p {VCC})
+V{held} {held} 0 {level}
+V{held}n {held}n 0 {2 * VCC - 0.3 - level}
+Xdut a an b bn y yn vcc vee vb ecl_xor2
+CWY y vee 10f
+CWYN yn vee 10f
+XLD1 vcc y ld vee npn13G2 Nx=1
+XLD2 vcc yn ld vee npn13G2 Nx=1
+ILD ld vee 2m
+.control
+tran 0.1p 500p
+meas tran top max v(y) from=50p to=500p
+meas tran bottom min v(y) from=50p to=500p
+let mid = (top + bottom) / 2
+let input_mid = {VCC - 0.15}
+meas tran in_first when v({mover})=input_mid rise=1
+meas tran in_second when v({mover})=input_mid fall=1
+meas tran out_first when v(y)=mid cross=1 from=100p
+meas tran out_second when v(y)=mid cross=1 from=300p
+let first = (out_first - in_first) * 1e12
+let second = (out_second - in_second) * 1e12
+echo "first_ps = $&first"
+echo "second_ps = $&second"
+.endc
+.end
+"""
+    status, output, figures = run_text(folder, "path.sp", text)
+    assert status == 0, output[-2000:]
+    return max(one(figures, "first_ps"), one(figures, "second_ps"))
+
+
+def test_ab_difference_against_a_second_simulation(tran, tmp_path):
+    # one input toggled alone in its own run, timed at single-ended 50% points
+    _, figures = tran
+    a_worst = max(single_path_delay(tmp_path / f"a{high}", "a", high) for high in (False, True))
+    b_worst = max(single_path_delay(tmp_path / f"b{high}", "b", high) for high in (False, True))
+    assert one(figures, "a_to_y_ps") == pytest.approx(a_worst, rel=0.15)
+    assert one(figures, "b_to_y_ps") == pytest.approx(b_worst, rel=0.15)
+    assert one(figures, "ab_delay_diff_ps") == pytest.approx(abs(b_worst - a_worst), abs=0.6)
