@@ -36,30 +36,30 @@ XREB re_1 VEE VEE rsil w=1.5e-6 l=12.21e-6
 
 * B follower and its sink, whose collector rsil takes the spare voltage
 XQF VCC B BS VEE npn13G2 Nx=1
-XRSCA BS rsc_1 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCB rsc_1 rsc_2 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCC rsc_2 rsc_3 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCD rsc_3 rsc_4 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCE rsc_4 rsc_5 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCF rsc_5 rsc_6 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCG rsc_6 rsc_7 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCH rsc_7 SC VEE rsil w=1.3e-6 l=21.04e-6
+XRSCA BS rsc_1 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCB rsc_1 rsc_2 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCC rsc_2 rsc_3 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCD rsc_3 rsc_4 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCE rsc_4 rsc_5 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCF rsc_5 rsc_6 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCG rsc_6 rsc_7 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCH rsc_7 SC VEE rsil w=2.0e-6 l=21.04e-6
 XQS SC VB SE VEE npn13G2 Nx=1
-XRSEA SE rse_1 VEE rsil w=1.3e-6 l=13.07e-6
-XRSEB rse_1 VEE VEE rsil w=1.3e-6 l=13.07e-6
+XRSEA SE rse_1 VEE rsil w=2.0e-6 l=11.50e-6
+XRSEB rse_1 VEE VEE rsil w=2.0e-6 l=11.50e-6
 
 * BN follower and its sink, whose collector rsil takes the spare voltage
 XQFN VCC BN BNS VEE npn13G2 Nx=1
-XRSCNA BNS rscn_1 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCNB rscn_1 rscn_2 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCNC rscn_2 rscn_3 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCND rscn_3 rscn_4 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCNE rscn_4 rscn_5 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCNF rscn_5 rscn_6 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCNG rscn_6 rscn_7 VEE rsil w=1.3e-6 l=21.04e-6
-XRSCNH rscn_7 SCN VEE rsil w=1.3e-6 l=21.04e-6
+XRSCNA BNS rscn_1 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCNB rscn_1 rscn_2 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCNC rscn_2 rscn_3 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCND rscn_3 rscn_4 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCNE rscn_4 rscn_5 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCNF rscn_5 rscn_6 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCNG rscn_6 rscn_7 VEE rsil w=2.0e-6 l=21.04e-6
+XRSCNH rscn_7 SCN VEE rsil w=2.0e-6 l=21.04e-6
 XQSN SCN VB SEN VEE npn13G2 Nx=1
-XRSENA SEN rsen_1 VEE rsil w=1.3e-6 l=13.07e-6
-XRSENB rsen_1 VEE VEE rsil w=1.3e-6 l=13.07e-6
+XRSENA SEN rsen_1 VEE rsil w=2.0e-6 l=11.50e-6
+XRSENB rsen_1 VEE VEE rsil w=2.0e-6 l=11.50e-6
 
 .ends ecl_xor2
