@@ -38,6 +38,39 @@ module Ithaca
     "prBoundary" => [189, 4]
   }
 
+  # Kit ratings in mA per um of width, for Metal1 and for Metal2 to Metal5
+  METAL1_RATING = 1.0
+  METAL_RATING = 2.0
+  THIN = 0.3
+  POLY_SPACE = 0.18
+
+  # Width of a wire for its current, never under THIN
+  def self.metal_width(layer, milliamps)
+    rating = layer == "Metal1" ? METAL1_RATING : METAL_RATING
+    [(milliamps / rating).round(2), THIN].max
+  end
+
+  def self.rsil(width, length)
+    { "w" => "#{width}u", "l" => "#{length}u" }
+  end
+
+  # the routing track nearest x
+  def self.track(x)
+    (x / SITE_WIDTH).round * SITE_WIDTH
+  end
+
+  # names of the pieces of a split device, prefix plus A, B, C and on
+  def self.names(prefix, count)
+    Array.new(count) { |index| prefix + (65 + index).chr }
+  end
+
+  # left edge, right edge and centre of upright column index (from 1), counted outwards
+  # from the right edge of the first
+  def self.column(inner, pitch, width, index)
+    right = inner - (index - 1) * pitch
+    [right - width, right, right - width / 2.0]
+  end
+
   # A placed PCell and its terminals in the cell's own um
   class Device
     attr_reader :name, :instance, :terminals
@@ -50,6 +83,91 @@ module Ithaca
 
     def [](terminal)
       @terminals[terminal] or raise "#{@name} has no terminal #{terminal} (it has #{@terminals.keys.join(', ')})"
+    end
+  end
+
+  # One half of a mirrored cell, drawn in the left half's coordinates: sign -1 draws the
+  # left half as given and sign 1 mirrors it about the centre line for the right half
+  class Side
+    attr_reader :row, :sign
+
+    def initialize(row, sign, centre)
+      @row = row
+      @sign = sign
+      @centre = centre
+    end
+
+    def x(value)
+      @sign < 0 ? value : (2 * @centre - value).round(3)
+    end
+
+    def rect(layer, left, bottom, right, top)
+      @row.rect(layer, x(left), bottom, x(right), top)
+    end
+
+    def vias(level, centre, y, columns, rows)
+      @row.cut_block(level, x(centre), y, columns, rows)
+    end
+
+    def stack(centre, y, columns, rows)
+      vias(1, centre, y, columns, rows)
+      vias(2, centre, y, columns, rows)
+    end
+
+    def via1(centre, y, metal2: true)
+      @row.via1(x(centre), y, metal2: metal2)
+    end
+
+    def via2(centre, y)
+      @row.via2(x(centre), y)
+    end
+
+    def npn(name, centre, y, mirror: false)
+      @row.device(name, "npn13G2", { "Nx" => 1 }, x(centre), y, mirror: mirror)
+    end
+
+    # upright rsil by the left edge and the foot of its poly
+    def upright(name, width, length, left, foot)
+      placed = @sign < 0 ? left : 2 * @centre - left - width
+      @row.device(name, "rsil", Ithaca.rsil(width, length), placed, foot + 0.35)
+    end
+
+    # rsil on its side by the right end and the foot of its poly; its inner end is the one
+    # towards the centre line
+    def lying(name, width, length, right, foot)
+      placed = @sign < 0 ? right - 0.35 : 2 * @centre - (right - length - 0.7) - 0.35
+      @row.device(name, "rsil", Ithaca.rsil(width, length), placed, foot, rotation: 90)
+    end
+
+    def inner
+      @sign < 0 ? "high" : "low"
+    end
+
+    def outer
+      @sign < 0 ? "low" : "high"
+    end
+
+    # Metal1 across the heads of two neighbouring upright pieces at one end, grown over
+    # their bodies as far as the current needs
+    def join(piece, end_name, milliamps, edges)
+      span = Ithaca.metal_width("Metal1", milliamps)
+      left = edges.map { |edge| edge[0] }.min + 0.02
+      right = edges.map { |edge| edge[1] }.max - 0.02
+      if end_name == "high"
+        top = piece["high"].top
+        rect("Metal1", left, top - span, right, top)
+      else
+        bottom = piece["low"].bottom
+        rect("Metal1", left, bottom, right, bottom + span)
+      end
+    end
+
+    # joins of an upright chain, the first at end_name and then alternating
+    def chain(pieces, edges, end_name, milliamps)
+      pieces.each_cons(2).with_index do |(first, _), index|
+        at = index.even? ? end_name : (end_name == "high" ? "low" : "high")
+        join(first, at, milliamps, [edges[index], edges[index + 1]])
+      end
     end
   end
 

@@ -47,7 +47,7 @@ Each rail reaches as far outside the boundary as inside, once on Metal1 and once
 
 The cuts keep 0.15 um from the cell's end, so two abutted cells leave 0.30 um between their cuts. The rows of cuts are 0.48 um apart, which meets V1.b1 even where two abutted arrays read as one array of four columns (section 5.19). The array is symmetric about the edge, so a flipped row's cuts fall on ours. Eight cuts carry 3.2 mA at the kit's rating of 0.4 mA a cut, more than the few mA that a rail hands between Metal1 and Metal3 at one tie.
 
-A cell takes its supply from the rail's Metal1, or on Metal2 or Metal3 across the top tie when it needs VCC inside the ring. Note that the rail-end Metal2 pads of the row across the shared rail reach 1.0 um into this row wherever that row's cell boundaries fall, so Metal2 that crosses the cell's top or bottom edge can meet them at spacing below M2.b in a placed block. bias_tail keeps its Metal2 1.24 um inside its edges and feeds VCC on Metal3 for that reason. The latch's load feeds cross the top edge on Metal2, and a flipped latch placed 11 sites along in the row above gave two M2.b errors of 0.04 um in the kit's deck. The abutment check lays cells end to end only, so it does not see this case, and the latch must be redrawn before the routed block.
+A cell takes its supply from the rail's Metal1, or on Metal3 across the top tie when it needs VCC inside the ring. Note that the rail-end Metal2 pads of the row across the shared rail reach 1.0 um into this row wherever that row's cell boundaries fall, so Metal2 that crosses the cell's top or bottom edge can meet them at spacing below M2.b in a placed block. Every cell therefore keeps its Metal2 1.24 um inside its top and bottom edges and brings VCC down on Metal3. ecl_latch_noef fed its loads on Metal2 across the top edge until the abutment rows, once ecl_xor2 had joined them, put a bias_tail beside that feed in the row above and found an M2.b error. The rows are a seeded sample, so a clean abutment run does not prove this rule for every placement.
 
 Bias rail
 ---------

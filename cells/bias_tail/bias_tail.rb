@@ -8,7 +8,7 @@ load File.join(File.dirname(File.expand_path(__FILE__)), "..", "template.rb")
 # abutment check after any change of width, because the rail tie cuts of the sampled rows
 # also collide when their cell ends lie one to three sites apart.
 SITES = 200
-POLY_SPACE = 0.18
+POLY_SPACE = Ithaca::POLY_SPACE
 PITCH = Ithaca::CUT_PITCH
 VB_Y = Ithaca::VB_Y
 
@@ -75,28 +75,15 @@ N2_Y = 20.0
 RAIL_INNER = Ithaca::ROW_HEIGHT - Ithaca::RAIL_WIDTH / 2.0
 METAL2_MARGIN = 1.24
 
-def metal_width(layer, milliamps)
-  rating = layer == "Metal1" ? 1.0 : 2.0
-  [(milliamps / rating).round(2), 0.3].max
-end
-
-def rsil(width, length)
-  { "w" => "#{width}u", "l" => "#{length}u" }
-end
-
 def names(prefix, count)
   count == 1 ? [prefix] : Array.new(count) { |index| prefix + (65 + index).chr }
-end
-
-def vias(row, level, x, y, columns, rows)
-  row.cut_block(level, x, y, columns, rows)
 end
 
 # Metal1 across two heads, as tall as the current needs
 def join(row, first, second, end_name, milliamps, outward)
   a = first[end_name]
   b = second[end_name]
-  span = [metal_width("Metal1", milliamps), a.height].max
+  span = [Ithaca.metal_width("Metal1", milliamps), a.height].max
   left = [a.left, b.left].min
   right = [a.right, b.right].max
   if (end_name == "low") == outward
@@ -110,11 +97,11 @@ end
 def supply(row, pad, milliamps, columns, rows)
   left, bottom, right, top = pad
   row.rect("Metal1", left, bottom, right, top)
-  strip = [metal_width("Metal3", milliamps), (columns - 1) * PITCH + 0.29].max
+  strip = [Ithaca.metal_width("Metal3", milliamps), (columns - 1) * PITCH + 0.29].max
   centre = right - strip / 2.0 - 0.1
   y = top - 0.05 - (rows * PITCH - 0.22) / 2.0
-  vias(row, 1, centre, y, columns, rows)
-  vias(row, 2, centre, y, columns, rows)
+  row.cut_block(1, centre, y, columns, rows)
+  row.cut_block(2, centre, y, columns, rows)
   row.rect("Metal3", centre - strip / 2.0, y - (rows * PITCH - 0.22) / 2.0 - 0.05, centre + strip / 2.0, RAIL_INNER + 0.1)
 end
 
@@ -125,9 +112,9 @@ def head_stack(row, head, inward, milliamps, reach_y)
   x = inward > 0 ? head.left + half : head.right - half
   y = head.center.y
   row.rect("Metal1", x - half, head.bottom, x + half, head.top)
-  vias(row, 1, x, y, 3, 3)
-  vias(row, 2, x, y, 3, 3)
-  strip = [metal_width("Metal3", milliamps), 2 * half].max / 2.0
+  row.cut_block(1, x, y, 3, 3)
+  row.cut_block(2, x, y, 3, 3)
+  strip = [Ithaca.metal_width("Metal3", milliamps), 2 * half].max / 2.0
   row.rect("Metal3", x - strip, [y - half, reach_y].min, x + strip, [y + half, reach_y].max)
   x
 end
@@ -140,7 +127,7 @@ chains = {}
 x = FIRST_COLUMN
 CHAINS.each do |prefix, count, width, length, foot|
   chains[prefix] = names(prefix, count).map do |name|
-    row.device(name, "rsil", rsil(width, length), x, foot)
+    row.device(name, "rsil", Ithaca.rsil(width, length), x, foot)
     x += width + POLY_SPACE
     d[name]
   end
@@ -163,12 +150,12 @@ stack = []
 STACK.each do |prefix, segments, width, length|
   chains[prefix] = names(prefix, segments).map do |name|
     foot = STACK_FOOT + (total - 1 - stack.size) * pitch
-    row.device(name, "rsil", rsil(width, length), stack_left + 0.35 + length, foot, rotation: 90)
+    row.device(name, "rsil", Ithaca.rsil(width, length), stack_left + 0.35 + length, foot, rotation: 90)
     stack << d[name]
     d[name]
   end
 end
-span = metal_width("Metal1", REPLICA)
+span = Ithaca.metal_width("Metal1", REPLICA)
 stack.each_cons(2).with_index do |(upper, lower), index|
   if index.even?
     a, b = upper["low"], lower["low"]
@@ -184,19 +171,19 @@ stack_right = stack.map { |segment| segment["high"].right + 0.02 }.max
 y = LYING_TOP
 rv = names("XRV", 15).map do |name|
   y -= 0.5
-  row.device(name, "rsil", rsil(0.5, 21.66), LYING_RIGHT - 0.35, y, rotation: 90)
+  row.device(name, "rsil", Ithaca.rsil(0.5, 21.66), LYING_RIGHT - 0.35, y, rotation: 90)
   y -= POLY_SPACE
   d[name]
 end
 r2 = names("XR2", 2).reverse.map do |name|
   y -= 1.0
-  row.device(name, "rsil", rsil(1.0, 21.83), LYING_RIGHT - 0.35, y, rotation: 90)
+  row.device(name, "rsil", Ithaca.rsil(1.0, 21.83), LYING_RIGHT - 0.35, y, rotation: 90)
   y -= POLY_SPACE
   d[name]
 end.reverse
 
 # RV joins
-reach = metal_width("Metal1", CORRECTION)
+reach = Ithaca.metal_width("Metal1", CORRECTION)
 rv.each_cons(2).with_index do |(upper, lower), index|
   if index.even?
     head = upper["high"]
@@ -209,7 +196,7 @@ end
 
 # R2 join
 head = r2[1]["low"]
-row.rect("Metal1", head.left, r2[0]["low"].bottom, head.left + metal_width("Metal1", FEED) + 0.1, head.top)
+row.rect("Metal1", head.left, r2[0]["low"].bottom, head.left + Ithaca.metal_width("Metal1", FEED) + 0.1, head.top)
 
 # transistors
 row.device("XQ2", "npn13G2", { "Nx" => 8 }, Q2_X, ROW_Y[0], mirror: true)
@@ -234,20 +221,20 @@ row.rect("Metal1", foot.left, Ithaca::RAIL_WIDTH / 2.0 - 0.1, d["XR3"]["low"].ri
 # VB from R1
 foot = chains["XR1"].first["low"]
 row.rect("Metal1", foot.left, foot.bottom, foot.right, foot.bottom + 0.98)
-vias(row, 1, foot.center.x, foot.bottom + 0.49, 1, 2)
+row.cut_block(1, foot.center.x, foot.bottom + 0.49, 1, 2)
 row.rect("Metal2", foot.left, foot.bottom + 0.1, foot.right, VB_Y + 0.15)
-vias(row, 2, [foot.center.x, METAL2_MARGIN + (PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE].max, VB_Y, 2, 1)
+row.cut_block(2, [foot.center.x, METAL2_MARGIN + (PITCH + Ithaca::VIA) / 2.0 + Ithaca::VIA_ENCLOSURE].max, VB_Y, 2, 1)
 
 # VB from XQB's emitter. R2 is fed by the Metal2 strip under the rail, which leaves the
 # 0.6 um rail only R1's current and the load's.
-strip = metal_width("Metal2", FOLLOWER) / 2.0
+strip = Ithaca.metal_width("Metal2", FOLLOWER) / 2.0
 emitter = d["XQB"]["E"]
 head = r2[0]["high"]
 row.rect("Metal2", QB_X - strip, emitter.bottom, QB_X + strip, VB_Y + 0.3)
 row.rect("Metal2", QB_X - strip, VB_Y - 0.3, head.right, VB_Y + 0.3)
-vias(row, 2, QB_X + strip + 1.0, VB_Y, 5, 1)
+row.cut_block(2, QB_X + strip + 1.0, VB_Y, 5, 1)
 row.rect("Metal1", head.right - 1.72, head.bottom - 0.74, head.right, head.top)
-vias(row, 1, head.right - 0.76, VB_Y, 4, 1)
+row.cut_block(1, head.right - 0.76, VB_Y, 4, 1)
 
 # n1, over the stack on Metal2
 foot = chains["XR1"].last["low"]
@@ -257,9 +244,9 @@ link = base.left - 0.65
 hop = chains["XRCB"].last["low"].center.x
 row.rect("Metal1", foot.left, foot.bottom, foot.right, N1_Y + 0.3)
 row.rect("Metal1", foot.left, N1_Y - 0.3, hop + 0.3, N1_Y + 0.3)
-vias(row, 1, hop, N1_Y, 2, 1)
+row.cut_block(1, hop, N1_Y, 2, 1)
 row.wire("Metal2", hop, N1_Y, link, N1_Y, 0.3)
-vias(row, 1, link, N1_Y, 1, 2)
+row.cut_block(1, link, N1_Y, 1, 2)
 row.rect("Metal1", link - 0.3, base.bottom, link + 0.3, collector.top + 0.2)
 row.rect("Metal1", link, base.bottom, base.left + 0.1, base.top)
 row.rect("Metal1", link, collector.bottom, collector.right, collector.top + 0.2)
@@ -268,7 +255,7 @@ row.wire("Metal1", Q1_X, d["XQ2"]["B"].bottom, Q1_X, base.top, 0.3)
 # e2
 head = d["XR3"]["high"]
 row.rect("Metal1", head.left, head.bottom, head.right, head.top + 0.45)
-vias(row, 1, head.center.x, head.top + 0.15, 2, 1)
+row.cut_block(1, head.center.x, head.top + 0.15, 2, 1)
 row.rect("Metal2", head.center.x - 0.25, E2_Y - 0.2, head.center.x + 0.25, head.top + 0.3)
 row.rect("Metal2", head.center.x - 0.25, E2_Y - 0.2, d["XQ2"]["E"].left + 0.2, E2_Y + 0.2)
 
@@ -288,24 +275,24 @@ row.rect("Metal3", k3_x - 0.7, K3_Y - 0.75, K3_TRUNK[1], K3_Y + 0.75)
 collector = d["XQ3"]["C"]
 row.rect("Metal1", Q3_X - 1.4, collector.bottom, Q3_X + 1.4, K3_Y + 0.75)
 row.rect("Metal2", Q3_X - 1.4, K3_Y - 0.75, Q3_X + 1.4, K3_Y + 0.75)
-vias(row, 1, Q3_X, K3_Y, 4, 3)
-vias(row, 2, Q3_X, K3_Y, 4, 3)
-vias(row, 2, (K3_TRUNK[0] + K3_TRUNK[1]) / 2.0, K3_Y, 1, 2)
+row.cut_block(1, Q3_X, K3_Y, 4, 3)
+row.cut_block(2, Q3_X, K3_Y, 4, 3)
+row.cut_block(2, (K3_TRUNK[0] + K3_TRUNK[1]) / 2.0, K3_Y, 1, 2)
 
 # emitters of XQ3 and XQ1 onto the VEE rail
-vias(row, 2, Q3_X, ROW_Y[1], 4, 3)
+row.cut_block(2, Q3_X, ROW_Y[1], 4, 3)
 row.rect("Metal3", Q3_X - EMITTER_HALF, 0.5, Q3_X + EMITTER_HALF, d["XQ3"]["E"].top)
-vias(row, 2, Q1_X, ROW_Y[1], 2, 1)
+row.cut_block(2, Q1_X, ROW_Y[1], 2, 1)
 row.rect("Metal3", Q1_X - 0.4, 0.5, Q1_X + 0.4, ROW_Y[1] + 0.2)
 
 # kb, under the stack on Metal2 and up beside it on Metal1
 foot = chains["XRCB"].last["low"]
-half = metal_width("Metal1", FOLLOWER) / 2.0
+half = Ithaca.metal_width("Metal1", FOLLOWER) / 2.0
 riser = stack_right + 0.84 + half
 row.rect("Metal1", foot.left, foot.bottom, foot.right, KB_Y + 0.35)
-vias(row, 1, foot.center.x, KB_Y, 2, 2)
-row.wire("Metal2", foot.center.x, KB_Y, riser, KB_Y, metal_width("Metal2", FOLLOWER))
-vias(row, 1, riser, KB_Y, 2, 2)
+row.cut_block(1, foot.center.x, KB_Y, 2, 2)
+row.wire("Metal2", foot.center.x, KB_Y, riser, KB_Y, Ithaca.metal_width("Metal2", FOLLOWER))
+row.cut_block(1, riser, KB_Y, 2, 2)
 row.rect("Metal1", riser - half, KB_Y - 0.35, riser + half, K3_Y + 0.75)
 collector = d["XQB"]["C"]
 row.rect("Metal1", riser - half, K3_Y - 0.85, collector.right, K3_Y + 0.75)
@@ -315,14 +302,14 @@ row.rect("Metal1", collector.left, collector.bottom, collector.right, K3_Y + 0.7
 # XQ2 carries only XQ2's.
 head = chains["XRBE"].first["high"]
 row.rect("Metal1", chains["XR1"].last["high"].left, head.bottom, head.right, head.bottom + 1.0)
-vias(row, 1, head.left + 0.14, N2_Y, 2, 2)
-vias(row, 2, head.left + 0.14, N2_Y, 2, 2)
+row.cut_block(1, head.left + 0.14, N2_Y, 2, 2)
+row.cut_block(2, head.left + 0.14, N2_Y, 2, 2)
 pad = r2[1]["high"]
 landing = pad.right - 0.8
 row.rect("Metal3", head.left, N2_Y - 0.4, landing + 0.4, N2_Y + 0.4)
 row.rect("Metal3", landing - 0.4, pad.bottom + 0.1, landing + 0.4, N2_Y + 0.4)
-vias(row, 1, landing, pad.center.y + 0.2, 2, 2)
-vias(row, 2, landing, pad.center.y + 0.2, 2, 2)
+row.cut_block(1, landing, pad.center.y + 0.2, 2, 2)
+row.cut_block(2, landing, pad.center.y + 0.2, 2, 2)
 row.rect("Metal1", pad.right - 1.36, pad.bottom, N2_TRUNK[1], rv.last["high"].top)
 row.rect("Metal1", N2_TRUNK[0], d["XQ2"]["C"].bottom, N2_TRUNK[1], qm.last["B"].top)
 collector = d["XQ2"]["C"]

@@ -10,11 +10,10 @@ load File.join(File.dirname(File.expand_path(__FILE__)), "..", "template.rb")
 # after any change of width.
 SITES = 254
 CENTRE = SITES * Ithaca::SITE_WIDTH / 2
-TRACK = Ithaca::SITE_WIDTH
 VB_Y = Ithaca::VB_Y
 RAIL_INNER = Ithaca::ROW_HEIGHT - Ithaca::RAIL_WIDTH / 2.0
-POLY_SPACE = 0.18
-THIN = 0.3
+POLY_SPACE = Ithaca::POLY_SPACE
+THIN = Ithaca::THIN
 
 # Wire currents in mA: the tail path and each follower path at their most
 TAIL = 2.5
@@ -59,127 +58,17 @@ BAND_Y = [1.3, 2.48]
 STAND = 3.66
 POLY_TOP = 27.68
 
-def metal_width(layer, milliamps)
-  rating = layer == "Metal1" ? 1.0 : 2.0
-  [(milliamps / rating).round(2), THIN].max
-end
-
-def rsil(width, length)
-  { "w" => "#{width}u", "l" => "#{length}u" }
-end
-
-# The centre line lies between tracks at an odd width, so a pin is put on the track
-# nearest its place on the left and mirrored.
-def track(x)
-  (x / TRACK).round * TRACK
-end
-
-def names(prefix, count)
-  Array.new(count) { |index| prefix + (65 + index).chr }
-end
-
-def vias(row, level, x, y, columns, rows)
-  row.cut_block(level, x, y, columns, rows)
-end
-
-# One side of the cell, drawn in the left half's coordinates and mirrored about the
-# centre line for the right half
-class Side
-  def initialize(row, sign)
-    @row = row
-    @sign = sign
-  end
-
-  def x(value)
-    @sign < 0 ? value : (2 * CENTRE - value).round(3)
-  end
-
-  def rect(layer, left, bottom, right, top)
-    @row.rect(layer, x(left), bottom, x(right), top)
-  end
-
-  def vias(level, centre, y, columns, rows)
-    Object.send(:vias, @row, level, x(centre), y, columns, rows)
-  end
-
-  def stack(centre, y, columns, rows)
-    vias(1, centre, y, columns, rows)
-    vias(2, centre, y, columns, rows)
-  end
-
-  def via1(centre, y, metal2: true)
-    @row.via1(x(centre), y, metal2: metal2)
-  end
-
-  def via2(centre, y)
-    @row.via2(x(centre), y)
-  end
-
-  def npn(name, centre, y, mirror: false)
-    @row.device(name, "npn13G2", { "Nx" => 1 }, x(centre), y, mirror: mirror)
-  end
-
-  # upright rsil by the left edge and the foot of its poly
-  def upright(name, width, length, left, foot)
-    placed = @sign < 0 ? left : 2 * CENTRE - left - width
-    @row.device(name, "rsil", rsil(width, length), placed, foot + 0.35)
-  end
-
-  # rsil on its side by the right end and the foot of its poly; its inner end is the one
-  # towards the centre line
-  def lying(name, width, length, right, foot)
-    placed = @sign < 0 ? right - 0.35 : 2 * CENTRE - (right - length - 0.7) - 0.35
-    @row.device(name, "rsil", rsil(width, length), placed, foot, rotation: 90)
-  end
-
-  def inner
-    @sign < 0 ? "high" : "low"
-  end
-
-  def outer
-    @sign < 0 ? "low" : "high"
-  end
-end
-
-# poly edges and centre of column index (from 1) counted outwards from inner
-def column(inner, pitch, width, index)
-  right = inner - (index - 1) * pitch
-  [right - width, right, right - width / 2.0]
-end
-
 def follower_column(index)
-  column(FOLLOWER_INNER, FOLLOWER_PITCH, FOLLOWER_COLUMN, index)
+  Ithaca.column(FOLLOWER_INNER, FOLLOWER_PITCH, FOLLOWER_COLUMN, index)
 end
 
 def core_column(index)
-  column(CORE_INNER, CORE_PITCH, CORE_COLUMN, index)
-end
-
-# Metal1 across the heads of two upright pieces at one end, grown over their bodies
-def join(side, first, second, end_name, milliamps, edges)
-  span = metal_width("Metal1", milliamps)
-  left = edges.map { |edge| edge[0] }.min + 0.02
-  right = edges.map { |edge| edge[1] }.max - 0.02
-  if end_name == "high"
-    top = first["high"].top
-    side.rect("Metal1", left, top - span, right, top)
-  else
-    bottom = first["low"].bottom
-    side.rect("Metal1", left, bottom, right, bottom + span)
-  end
-end
-
-# Joins of an upright chain, the first at end_name and then alternating
-def chain(side, pieces, edges, end_name, milliamps)
-  pieces.each_cons(2).with_index do |(first, second), index|
-    at = index.even? ? end_name : (end_name == "high" ? "low" : "high")
-    join(side, first, second, at, milliamps, [edges[index], edges[index + 1]])
-  end
+  Ithaca.column(CORE_INNER, CORE_PITCH, CORE_COLUMN, index)
 end
 
 # Clock phase: two followers, their sinks and rsil, on one side
 def phase(row, sign, suffix)
-  side = Side.new(row, sign)
+  side = Ithaca::Side.new(row, sign, CENTRE)
   d = row.devices
   column_x = FOLLOWER_X
   landing = Ithaca::VIA / 2.0 + Ithaca::VIA_ENCLOSURE
@@ -193,14 +82,14 @@ def phase(row, sign, suffix)
   # upright rsil on the RS1E rows, RF2C hung from the top
   edges = (1..20).map { |index| follower_column(index) }
   place = lambda do |prefix, count, length, first|
-    names(prefix, count).each_with_index.map do |name, index|
+    Ithaca.names(prefix, count).each_with_index.map do |name, index|
       side.upright(name, 1.0, length, edges[first + index][0], STAND)
     end
   end
   rs2e = place.call("XRS2E#{suffix}", 2, 14.0, 0)
   rs2c = place.call("XRS2C#{suffix}", 5, 19.29, 2)
   rs1c = place.call("XRS1C#{suffix}", 8, 21.04, 7)
-  rf2c = names("XRF2C#{suffix}", 5).reverse.each_with_index.map do |name, index|
+  rf2c = Ithaca.names("XRF2C#{suffix}", 5).reverse.each_with_index.map do |name, index|
     side.upright(name, 1.0, 21.57, edges[15 + index][0], POLY_TOP - 0.7 - 21.57)
   end
   rs1e = [["XRS1E#{suffix}B", 0], ["XRS1E#{suffix}A", 1]].map do |name, index|
@@ -208,13 +97,13 @@ def phase(row, sign, suffix)
   end
 
   # joins
-  join(side, rs2e[0], rs2e[1], "high", FOLLOWER, edges[0, 2])
-  chain(side, rs2c, edges[2, 5], "low", FOLLOWER)
-  chain(side, rs1c, edges[7, 8], "low", FOLLOWER)
-  chain(side, rf2c, edges[15, 5], "high", FOLLOWER)
+  side.join(rs2e[0], "high", FOLLOWER, edges[0, 2])
+  side.chain(rs2c, edges[2, 5], "low", FOLLOWER)
+  side.chain(rs1c, edges[7, 8], "low", FOLLOWER)
+  side.chain(rf2c, edges[15, 5], "high", FOLLOWER)
   band_outer = FOLLOWER_INNER - 13.77
   side.rect("Metal1", band_outer + 0.02, rs1e[0][side.outer].bottom,
-            band_outer + 0.02 + metal_width("Metal1", FOLLOWER), rs1e[1][side.outer].top)
+            band_outer + 0.02 + Ithaca.metal_width("Metal1", FOLLOWER), rs1e[1][side.outer].top)
 
   # VCC into QF1's collector from the rail
   collector = qf1["C"]
@@ -230,7 +119,7 @@ def phase(row, sign, suffix)
 
   # CLK onto QF1's base
   base = qf1["B"]
-  pin_x = track(column_x + 1.5)
+  pin_x = Ithaca.track(column_x + 1.5)
   base_y = base.center.y
   side.rect("Metal1", column_x + BASE_HALF - 0.1, base_y - landing, pin_x + landing, base_y + landing)
   side.via1(pin_x, base_y, metal2: false)
@@ -330,7 +219,7 @@ def phase(row, sign, suffix)
   # Metal1 into QS1's emitter
   via_x = FOLLOWER_INNER - 0.37
   riser_x = column_x - 2.2
-  side.rect("Metal1", FOLLOWER_INNER - 0.02 - metal_width("Metal1", FOLLOWER), Ithaca::RAIL_WIDTH / 2.0 - 0.1,
+  side.rect("Metal1", FOLLOWER_INNER - 0.02 - Ithaca.metal_width("Metal1", FOLLOWER), Ithaca::RAIL_WIDTH / 2.0 - 0.1,
             FOLLOWER_INNER - 0.02, rs1e[0][side.inner].top)
   y = rs1e[1][side.inner].center.y
   side.vias(1, via_x, y, 2, 2)
@@ -354,7 +243,7 @@ end
 
 # Two QV on one side: collectors on VCC, emitters tied to the bases on VL
 def junctions(row, sign)
-  side = Side.new(row, sign)
+  side = Ithaca::Side.new(row, sign, CENTRE)
   [QV_X, QV_X - QV_PITCH].each_with_index do |x, index|
     name = "XQV#{(sign < 0 ? 1 : 3) + index}"
     qv = row.device(name, "npn13G2", { "Nx" => QV_EMITTERS }, side.x(x), QV_Y, mirror: sign > 0, rotation: 90)
@@ -391,8 +280,8 @@ row.device("XQT", "npn13G2", npn, CENTRE, ROW_Y[3])
 
 # Core rsil. The loads stand on the ring with their VL and Q ends at the top; RM and RTC
 # hang from the top; RE is two pieces in one column, TE at the top and VEE at the foot.
-left = Side.new(row, -1)
-right = Side.new(row, 1)
+left = Ithaca::Side.new(row, -1, CENTRE)
+right = Ithaca::Side.new(row, 1, CENTRE)
 core = (1..5).map { |index| core_column(index) }
 stand = 1.3
 hang = ->(length) { POLY_TOP - 0.7 - length }
@@ -414,7 +303,7 @@ phase(row, 1, "N")
 junctions(row, -1)
 junctions(row, 1)
 
-span = metal_width("Metal1", TAIL)
+span = Ithaca.metal_width("Metal1", TAIL)
 top_y = 26.98
 rl_y = 16.22
 
@@ -462,10 +351,10 @@ end
     y = collector.bottom + 0.395
     side.rect("Metal1", LEFT - EMITTER_HALF, collector.bottom, LEFT + EMITTER_HALF, collector.bottom + 0.795)
     side.vias(1, LEFT, y, 4, 2)
-    side.rect("Metal2", edge[0] + 0.02, y - 0.35, LEFT + 0.8, y - 0.35 + metal_width("Metal2", TAIL))
+    side.rect("Metal2", edge[0] + 0.02, y - 0.35, LEFT + 0.8, y - 0.35 + Ithaca.metal_width("Metal2", TAIL))
   end
-  stub = d[data]["C"].bottom + 0.045 + metal_width("Metal2", TAIL)
-  row.signal_pin(net, side.x(track(CENTRE - 4.8)), stub - 0.055, stub + 0.945)
+  stub = d[data]["C"].bottom + 0.045 + Ithaca.metal_width("Metal2", TAIL)
+  row.signal_pin(net, side.x(Ithaca.track(CENTRE - 4.8)), stub - 0.055, stub + 0.945)
 end
 
 # Cross-coupling: each trunk runs level under the hold pair to the far hold base
@@ -499,16 +388,16 @@ rtc_x = (rtc[0] + rtc[1]) / 2
 foot = d["XRTC"]["low"]
 ct_x = rtc_x - 0.16
 row.rect("Metal1", rtc[0] - 0.3, foot.bottom, rtc[1] - 0.02, foot.bottom + 0.81)
-vias(row, 1, ct_x, foot.bottom + 0.415, 4, 2)
+row.cut_block(1, ct_x, foot.bottom + 0.415, 4, 2)
 row.rect("Metal2", RIGHT, foot.bottom - 0.54, ct_x + 0.76, foot.bottom + 0.86)
 
 # TC from the tail's collector over to RTC's top
 collector = d["XQT"]["C"]
 head = d["XRTC"]["high"]
 row.rect("Metal1", CENTRE - EMITTER_HALF, collector.bottom, CENTRE + EMITTER_HALF, collector.bottom + 0.795)
-vias(row, 1, CENTRE, collector.bottom + 0.395, 4, 2)
+row.cut_block(1, CENTRE, collector.bottom + 0.395, 4, 2)
 row.rect("Metal1", rtc[0] + 0.02, 26.3, rtc[1] - 0.02, head.top)
-vias(row, 1, rtc_x, top_y, 3, 3)
+row.cut_block(1, rtc_x, top_y, 3, 3)
 row.rect("Metal2", CENTRE - 0.8, collector.bottom + 0.045, CENTRE + 0.8, 26.55)
 row.rect("Metal2", CENTRE - 0.8, 25.3, rtc_x + 0.555, 26.55)
 
@@ -516,7 +405,7 @@ row.rect("Metal2", CENTRE - 0.8, 25.3, rtc_x + 0.555, 26.55)
 re = core[2]
 head = d["XREA"]["high"]
 row.rect("Metal1", re[0] + 0.02, 26.3, re[1] - 0.02, head.top)
-vias(row, 1, re[2], top_y, 3, 3)
+row.cut_block(1, re[2], top_y, 3, 3)
 row.rect("Metal2", re[0] + 0.02, 22.6, CENTRE, 23.85)
 row.rect("Metal2", re[0] + 0.02, 22.6, re[1] - 0.02, top_y + 0.555)
 
@@ -525,8 +414,8 @@ row.rect("Metal2", re[0] + 0.02, 22.6, re[1] - 0.02, top_y + 0.555)
 lower = d["XREB"]["high"]
 upper = d["XREA"]["low"]
 row.rect("Metal1", re[0] + 0.02, lower.top - 1.11, re[1] - 0.02, upper.bottom + 1.11)
-vias(row, 1, re[2], lower.top - 0.555, 3, 3)
-vias(row, 1, re[2], upper.bottom + 0.555, 3, 3)
+row.cut_block(1, re[2], lower.top - 0.555, 3, 3)
+row.cut_block(1, re[2], upper.bottom + 0.555, 3, 3)
 row.rect("Metal2", re[0] + 0.02, lower.top - 1.11, re[1] - 0.02, upper.bottom + 1.11)
 
 # RE's foot into the rail, widened under RMB
@@ -542,7 +431,7 @@ row.via2(CENTRE, VB_Y)
 
 # D and DN below the data pair
 [[left, "D"], [right, "DN"]].each do |side, net|
-  x = track(CENTRE - 3.36)
+  x = Ithaca.track(CENTRE - 3.36)
   base = d["XQD1"]["B"]
   via_y = base.bottom - 0.64
   side.rect("Metal1", x - THIN / 2, via_y - 0.2, x + THIN / 2, base.bottom)

@@ -179,13 +179,18 @@ row.via1(CENTRE, vb_via)
 row.wire("Metal2", CENTRE, Ithaca::VB_Y - 0.17, CENTRE, vb_via, WIRE)
 row.via2(CENTRE, Ithaca::VB_Y)
 
-# VCC into the loads' tops over the top tie, four Via1 cuts at each end
+# VCC down from the rail on Metal3 into the loads' tops, four cuts of each via on the head.
+# Metal2 stays inside the cell, because the rail-end pads of the row across reach 1.0 um in.
 %w[XRL1 XRL2].each do |name|
   head = d[name]["high"]
   row.rect("Metal1", head.left, head.bottom, head.right, head.bottom + 0.7)
-  row.rect("Metal2", head.left, head.bottom, head.right, row.height + 0.1)
-  [head.bottom + 0.145, head.bottom + 0.555, row.height - 0.64, row.height - 0.23].each do |y|
-    [-0.21, 0.21].each { |offset| row.cut("Via1", head.center.x + offset, y) }
+  row.rect("Metal2", head.left, head.bottom, head.right, head.bottom + 0.7)
+  row.rect("Metal3", head.left, head.bottom, head.right, row.height - Ithaca::RAIL_WIDTH / 2.0 + 0.1)
+  [head.bottom + 0.145, head.bottom + 0.555].each do |y|
+    [-0.21, 0.21].each do |offset|
+      row.cut("Via1", head.center.x + offset, y)
+      row.cut("Via2", head.center.x + offset, y)
+    end
   end
 end
 
