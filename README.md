@@ -6,7 +6,7 @@ Every cell is a row cell on one site (ecl_site, 0.48 um x 30.24 um), so cells ab
 
 ## Status
 
-The row template and three central cells are drawn: ecl_latch_noef, ecl_latch_ef (the latch with two followers on each clock phase, whose data and outputs sit at level S) and bias_tail, which holds the VB rail of every tail. Every row of the specification that is not met yet, and every cell not drawn yet, is listed in `signoff/pending` with its reason.
+The row template and the four central cells are drawn: ecl_latch_noef, ecl_latch_ef (the latch with two followers on each clock phase, whose data and outputs sit at level S), ecl_xor2 and bias_tail, which holds the VB rail of every tail. Every row of the specification that is not met yet, and every cell not drawn yet, is listed in `signoff/pending` with its reason.
 
 ## Tools
 

@@ -1,0 +1,127 @@
+# ecl_xor2
+
+A series-gated ECL exclusive OR, Y = A xor B. A steers two upper pairs whose collectors cross on the two loads, and B steers the lower pair that picks which upper pair gets the tail current. B reaches the lower pair through a follower on each side, so all four inputs take level T like the outputs. It is the first cell of the library with two stack levels of logic, and ecl_maj3 and ecl_fa1 reuse its follower sizing and its matching of the A and B paths.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| A, AN | input | T | upper input, differential |
+| B, BN | input | T | lower input, differential, shifted one Vbe down inside the cell |
+| Y, YN | output | T | A xor B, differential |
+| VB | input | bias | tail and sink bias rail, driven by bias_tail |
+| VCC | supply | | 4.0 V nominal |
+| VEE | ground | | 0 V, substrate |
+
+Level T swings from VCC to VCC - 0.30 V. A pair that is not complementary leaves its current split, and the Verilog model then gives Y and YN as unknown.
+
+## Circuit
+
+With B high, XQB1 carries the tail current into EB, the common emitter of XQA1 and XQA2. A high then pulls Y low through XQA1, and A low pulls YN low through XQA2, so Y = not A. With B low, XQB2 feeds EBN, and XQA3 and XQA4 are wired the other way round, so Y = A. The tail is the latch's (an npn13G2 on VB over a 124 ohm rsil, 2.0 mA at typ and 27 C), and RL / RE is the latch's ratio, so the swing is held at 0.30 V while the current follows 1/rsil.
+
+The lower pair's bases sit one follower Vbe below B, and its emitters CT a further Vbe down, so the tail's collector sits two Vbe below VCC, as in ecl_latch_noef. RTC (406 ohm) takes the spare 0.8 V off the tail. Each follower sink has a collector rsil (RSC, 619 ohm) that drops about 1.6 V. Each drop is V_RE times a ratio of two rsil, so it holds over temperature.
+
+A reaches the upper pairs' bases through 200 ohm of rsil (RA, RAN). See Matched paths below.
+
+| Device | Value | Nets (C B E or ends) |
+|---|---|---|
+| XRL1A/B, XRL2A/B | rsil, w = 1.5 um, 2 x 14.79 um (148 ohm) | VCC to Y, VCC to YN |
+| XRAA/B, XRANA/B | rsil, w = 1 um, 2 x 13.00 um (196 ohm) | A to AI, AN to AIN |
+| XQA1, XQA2 | npn13G2, Nx = 1 | upper pair on EB, Y/YN AI/AIN EB |
+| XQA3, XQA4 | npn13G2, Nx = 1 | upper pair on EBN, YN/Y AI/AIN EBN |
+| XQB1, XQB2 | npn13G2, Nx = 1 | lower pair, EB/EBN BS/BNS CT |
+| XRTCA to D | rsil, w = 1.5 um, 4 x 20.73 um (406 ohm) | CT to TC |
+| XQT | npn13G2, Nx = 1 | tail, TC VB TE |
+| XREA/B | rsil, w = 1.5 um, 2 x 12.21 um (124 ohm) | TE to VEE |
+| XQF, XQFN | npn13G2, Nx = 1 | B followers, VCC B/BN BS/BNS |
+| XRSC(N)A to H | rsil, w = 2 um, 8 x 21.04 um (619 ohm) | BS to SC |
+| XQS, XQSN | npn13G2, Nx = 1 | follower sinks, SC VB SE |
+| XRSE(N)A/B | rsil, w = 2 um, 2 x 11.50 um (89 ohm) | SE to VEE |
+
+The resistances are those of the kit's rsil model at typ and 27 C and each group's own current (2 mA in the tail path, 2.5 mA in the sinks), from benches/probes/ecl_xor2_rsil.sp. They shrink by a factor of 0.79 at -40 C and grow by 1.31 at 125 C. Every rsil that carries a current stays within the kit's rsil PCell Imax of 2 mA per um of width: the tail path carries at most 2.5 mA in 1.5 um, and each follower path at most 3.2 mA in 2 um.
+
+## Follower sizing
+
+Each follower current is sized from the load it drives, at least 0.15 V x C_L / 4.5 ps (design review, finding 8), with the load measured as in ecl_latch_ef: the charge that the follower's emitter delivers beyond its sink's current while its output rises by 0.3 V, over 100 ps from a 10 ps edge of B (benches/probes/ecl_xor2_follower_load.sp). It takes in the lower pair's base, the wiring and the sink's collector side behind RSC, which the fall-time test of ecl_latch_ef showed must be counted.
+
+| Netlist | C_L (fF) | Least current, 0.15 V x C_L / 4.5 ps (mA) | Sink current, typ and 27 C (mA) |
+|---|---|---|---|
+| schematic | 52.8 | 1.76 | 2.54 |
+| extracted | 70.4 | 2.35 | 2.54 |
+
+Both rows were run at typ and 27 C on commit 1108209, the extracted one with the netlists of the `signoff run` of the measured table below. The sinks were first drawn at 1.4 mA on 1 um rsil, and the extracted load of that layout was 55 fF, which needed 1.84 mA. A wider rsil raises the current but adds its own capacitance to the load, so the sink rsil went to 2 um and RSE was shortened. The follower sinks therefore draw more than the tail. Most of the load is the sink's own collector side (RSC's capacitance to the substrate and the sink's collector junction), which a follower with a plain rsil pull-down would not avoid, since that rsil would be longer still.
+
+## Matched paths
+
+The B path has a follower and a second stack level more than the A path. On the schematic without RA, B-to-Y took 6.08 ps against 3.49 ps for A-to-Y at typ, and 8.80 ps against 4.77 ps at slow (ecl_xor2_tran by `signoff sim --schematic` on commit ddf22fc). The difference at slow, 4.0 ps, left no room under the 5 ps of ecl_xor2_ab for the wiring of the layout. Most of it is not the follower: raising the follower current from 1.4 to 1.7 mA moved B-to-Y by less than 0.1 ps. It is the lower pair handing its current up through an upper pair, whose common emitter must move before that pair conducts.
+
+We therefore slow the A path to the B path's delay, and do not try to speed up B. A series rsil in each A line forms an RC with the upper pairs' base charge, and 200 ohm brought the difference to 0.17 ps at typ and 0.21 ps at slow on the schematic (commit f0bcd7f). On the extracted cell it is 1.14 ps at typ and 1.59 ps at slow, because the wiring of EB and EBN slows the B path more than the wiring of AI and AIN slows A. Because RA is rsil, its delay follows the load rsil and the tail current over temperature and corner, as the B path's does. The cell's worst delay, set by the B path, is unchanged, and the A path gives up about 2.5 ps. A block that needs a fast A input, and does not care how A and B line up, would want a variant without RA.
+
+The difference is checked in two ways. The bench's own figure takes the worse edge of each input over both states of the other, from differential crossing to differential crossing. `test_ab_difference_against_a_second_simulation` toggles one input alone in its own run and times it from the input's 50% point to Y's. It requires both delays within 15% and the difference within 0.6 ps. `test_delays_against_a_second_measurement` reads every event's delay from the written waveforms within 0.1 ps.
+
+## Measured
+
+The figures below come from `signoff run signoff/ecl.toml` on commit 1108209, on the extracted cell (Magic's wiring capacitance, 286 fF in all) with VB from an extracted bias_tail in every bench. Its report is build/signoff/ecl/report.json, with the other figures in the runs' logs. Delays run from the input's differential crossing to the output's, and each is the worse of the two edges and of both states of the other input.
+
+| Figure | typ | slow | Limit |
+|---|---|---|---|
+| Swing at -40, 27, 125 C (V) | 0.290, 0.294, 0.296 | 0.290, 0.295, 0.296 | 0.25 to 0.35 |
+| Tail current at -40, 27, 125 C (mA) | 2.48, 1.99, 1.54 | 2.20, 1.78, 1.38 | 1.9 to 2.1 at typ and 27 C |
+| Sink current at 27 C (mA) | 2.56 | 2.26 | |
+| Supply current at 27 C (mA) | 7.10 | 6.28 | |
+| Supply current, greatest over -40 to 125 C and 3.8 to 4.2 V (mA) | 8.97 | 8.05 | |
+| A-to-Y delay (ps) | 6.89 | 10.02 | |
+| B-to-Y delay (ps) | 8.03 | 11.61 | |
+| A-to-B difference (ps) | 1.14 | 1.59 | 5.0 at most |
+| Skew, greatest of the eight edges, with its sign (ps) | 1.59 | 2.21 | 2.0 at most |
+| Skew under mismatch, mean and 3 sigma of 30 samples (ps) | -3.97 to 5.31 | | 3.0 at most |
+| Greatest Vce, any device, 3.8 and 4.2 V (V) | 1.49 | 1.45 | 1.6 at most |
+| Least base current of a device carrying 10 uA or more (uA) | 2.94 | 4.42 | 0 at least |
+| Area (um2) | 2656.3 (183 sites, 87.84 x 30.24 um) | | |
+
+The swing and tail current are read at the corner's own supply, the Vce and base current over 3.8 and 4.2 V and -40 to 125 C. The supply current is the cell's own, read in a 0 V source in its VCC, the tail and both sinks.
+
+The transient bench moves A at 100, 200, 400 and 500 ps and B at 300, 600, 800 and 900 ps, so each input switches both ways with the other input low and high, and loads each output with 10 fF and one side of an npn13G2 pair on an ideal 2 mA tail, as the data input of an ecl_latch_noef would. It stops with an error, and prints no figure, when an output crossing is missing or falls more than 50 ps after its input edge, when an output swings less than 0.25 V, or when Y before an edge is not A xor B.
+
+The skew misses its row. On a B edge the two outputs move unevenly: the upper pair that takes the current must first pull its common emitter (EB or EBN) down by the difference between an idle and a conducting Vbe, which delays the output that falls, while the output that rises follows the other pair at once. On the schematic the B edges give 0.9 ps at slow, and a schematic run with 7 fF added to EB and EBN, about what the layout has, gave 2.2 ps. The A edges give 0.6 ps at most. Under mismatch the figure jumps between B edges of either sign, which widens its spread. The rows stay on the pending list, and a shorter EB and EBN in the layout is the next step.
+
+For comparison, the kit's sg13g2_xor2_1 in its typical Liberty (sg13g2_stdcell_typ_1p20V_25C) gives, at its smallest input transition (18.6 ps) and a load of 23.4 fF, 139 to 206 ps from A to X and 134 to 203 ps from B to X, over both edges and both states of the other input.
+
+## Headroom
+
+The DC bench benches/ecl_xor2_dc.sp sets the four input states and reads Vce, Vcb, Ic and Ib of all 11 npn13G2 in each. The bench stops with an error if Y is not A xor B, if a stack level has other than exactly one device carrying 10 uA or more, or if a follower or sink carries less. The operating point needs no forcing, because the cell holds no state.
+
+<!-- headroom table: generated, do not edit -->
+Corner typ, greatest Vce / least Vcb in V:
+
+| Level | Device | -40 C, 3.8 V | -40 C, 4 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4 V | 125 C, 4.2 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| upper pairs | on | 0.71 / -0.29 | 0.70 / -0.29 | 0.70 / -0.29 | 0.64 / -0.29 | 0.63 / -0.29 | 0.63 / -0.30 | 0.54 / -0.29 | 0.54 / -0.29 | 0.54 / -0.30 |
+| upper pairs | off | 0.99 / 0.00 | 0.99 / 0.00 | 0.99 / 0.00 | 0.93 / 0.00 | 0.93 / 0.00 | 0.93 / 0.00 | 0.83 / 0.00 | 0.83 / 0.00 | 0.83 / 0.00 |
+| lower pair | on | 1.00 / 0.02 | 1.00 / 0.02 | 1.01 / 0.02 | 0.94 / 0.02 | 0.94 / 0.02 | 0.94 / 0.02 | 0.84 / 0.02 | 0.85 / 0.02 | 0.85 / 0.02 |
+| lower pair | off | 1.30 / 0.60 | 1.30 / 0.60 | 1.30 / 0.60 | 1.24 / 0.61 | 1.24 / 0.61 | 1.24 / 0.61 | 1.14 / 0.61 | 1.14 / 0.61 | 1.14 / 0.61 |
+| tail | on | 0.78 / -0.21 | 0.96 / -0.03 | 1.14 / 0.15 | 0.89 / -0.04 | 1.07 / 0.15 | 1.26 / 0.34 | 1.06 / 0.24 | 1.25 / 0.43 | 1.44 / 0.62 |
+| B followers | on | 1.30 / 0.00 | 1.30 / 0.00 | 1.30 / 0.00 | 1.24 / 0.00 | 1.24 / 0.00 | 1.24 / 0.00 | 1.14 / 0.00 | 1.14 / 0.00 | 1.14 / 0.00 |
+| follower sinks | on | 1.02 / -0.24 | 1.19 / -0.08 | 1.35 / 0.09 | 1.05 / -0.16 | 1.23 / 0.02 | 1.40 / 0.20 | 1.12 / 0.00 | 1.30 / 0.19 | 1.49 / 0.38 |
+
+Corner slow, greatest Vce / least Vcb in V:
+
+| Level | Device | -40 C, 3.8 V | -40 C, 4.2 V | 27 C, 3.8 V | 27 C, 4.2 V | 125 C, 3.8 V | 125 C, 4.2 V |
+|---|---|---|---|---|---|---|---|
+| upper pairs | on | 0.72 / -0.29 | 0.71 / -0.30 | 0.65 / -0.29 | 0.64 / -0.30 | 0.55 / -0.29 | 0.55 / -0.30 |
+| upper pairs | off | 1.01 / 0.00 | 1.01 / -0.00 | 0.94 / 0.00 | 0.94 / -0.00 | 0.84 / 0.00 | 0.85 / -0.00 |
+| lower pair | on | 1.02 / 0.02 | 1.03 / 0.02 | 0.95 / 0.02 | 0.96 / 0.02 | 0.86 / 0.02 | 0.86 / 0.02 |
+| lower pair | off | 1.32 / 0.61 | 1.32 / 0.61 | 1.25 / 0.61 | 1.25 / 0.61 | 1.16 / 0.61 | 1.16 / 0.61 |
+| tail | on | 0.73 / -0.28 | 1.08 / 0.07 | 0.84 / -0.10 | 1.21 / 0.28 | 1.02 / 0.18 | 1.40 / 0.56 |
+| B followers | on | 1.32 / 0.00 | 1.32 / 0.00 | 1.25 / 0.00 | 1.26 / 0.00 | 1.16 / 0.00 | 1.16 / 0.00 |
+| follower sinks | on | 0.99 / -0.30 | 1.31 / 0.02 | 1.01 / -0.21 | 1.36 / 0.14 | 1.08 / -0.05 | 1.45 / 0.32 |
+
+| State | Inputs and stored value |
+|---|---|
+| a0b0 | A low, B low, Y low |
+| a0b1 | A low, B high, Y high |
+| a1b0 | A high, B low, Y high |
+| a1b1 | A high, B high, Y low |
+
+Devices carrying under 10 uA count as off. Made by `python -m ithaca headroom ecl_xor2` from the ecl_xor2_dc runs in build/signoff/ecl, which `signoff run signoff/ecl.toml` makes on the extracted netlist.
+<!-- end of headroom table -->
