@@ -157,11 +157,15 @@ def test_dc_summary_figures_come_from_the_device_table(dc):
 
 # DC bench against hand calculations and single-device runs at typ and 27 C
 
-def test_dc_swing_and_tail_against_the_hand_calculation(dc):
-    # V_RE of 0.25 V over RE of 125 ohm, and RL / RE = 1.2
+def check_swing_and_tail(dc):
+    """Tail current and swing of a unit tail: V_RE of 0.25 V over RE of 125 ohm, and RL / RE = 1.2."""
     assert one(dc, "tail_ma") == pytest.approx(2.0, rel=0.05)
     for swing in dc["swing_v"]:
         assert swing == pytest.approx(0.30, rel=0.05)
+
+
+def test_dc_swing_and_tail_against_the_hand_calculation(dc):
+    check_swing_and_tail(dc)
 
 
 def test_off_data_device_vce_is_the_vbe_of_its_on_partner(dc, tmp_path):

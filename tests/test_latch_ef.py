@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from test_benches import (BIAS, ROOT, VCC, check_summary, faulty, one, rsil_drop, rsil_pieces, run_deck, run_text,
-                          single_device)
+from test_benches import (BIAS, ROOT, VCC, check_summary, check_swing_and_tail, faulty, one, rsil_drop, rsil_pieces,
+                          run_deck, run_text, single_device)
 
 SCHEMATIC = ROOT / "cells" / "ecl_latch_ef" / "ecl_latch_ef.spice"
 
@@ -36,10 +36,7 @@ def test_follower_and_sink_currents_are_the_device_currents(dc):
 # DC bench against hand calculations and single-device runs at typ and 27 C
 
 def test_dc_swing_and_tail_against_the_hand_calculation(dc):
-    # V_RE of 0.25 V over RE of 126 ohm, and RL / RE = 1.2
-    assert one(dc, "tail_ma") == pytest.approx(2.0, rel=0.05)
-    for swing in dc["swing_v"]:
-        assert swing == pytest.approx(0.30, rel=0.05)
+    check_swing_and_tail(dc)
 
 
 def test_supply_current_is_the_sum_of_tail_and_sinks(dc):

@@ -1,7 +1,7 @@
 import pytest
 
-from test_benches import (BIAS, VCC, check_summary, crossing, faulty, one, rsil_drop, rsil_pieces, run_deck, run_text,
-                          schematic_of, single_device)
+from test_benches import (BIAS, VCC, check_summary, check_swing_and_tail, crossing, faulty, one, rsil_drop,
+                          rsil_pieces, run_deck, run_text, schematic_of, single_device)
 
 CELL = "ecl_xor2"
 
@@ -30,9 +30,7 @@ def test_dc_summary_figures_come_from_the_device_table(dc):
 
 
 def test_dc_swing_and_tail_against_the_hand_calculation(dc):
-    assert one(dc, "tail_ma") == pytest.approx(2.0, rel=0.05)
-    for swing in dc["swing_v"]:
-        assert swing == pytest.approx(0.30, rel=0.05)
+    check_swing_and_tail(dc)
 
 
 def test_tail_vce_against_the_hand_calculation(dc, tmp_path):
