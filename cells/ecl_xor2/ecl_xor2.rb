@@ -19,10 +19,12 @@ LANDING = Ithaca::VIA / 2.0 + Ithaca::VIA_ENCLOSURE
 TAIL = 2.5
 FOLLOWER = 2.2
 
-# npn13G2 rows of the core: the A pairs, the B pair and the tail. Rows 0 and 2 are
-# mirrored, so that the A pairs turn their bases towards each other and the B pair its
-# collectors down to the A pairs' emitters. Every ring strip lies on its neighbour's
-# (npnG2.f).
+# npn13G2 rows of the core: the A pairs, the B pair and the tail. The devices on one
+# common emitter share a column, XQA1 and XQA2 under XQB1 on the left (EB) and XQA4 and
+# XQA3 under XQB2 on the right (EBN), so that EB and EBN run straight up their columns.
+# Rows 0 and 2 are mirrored, so that the A rows turn their bases towards each other and
+# the B pair its collectors down to the A pairs. Every ring strip lies on its
+# neighbour's (npnG2.f).
 ROW_Y = [5.05, 10.81, 17.47, 23.23]
 PAIR = 2.9
 LEFT = CENTRE - PAIR
@@ -64,6 +66,9 @@ BAND_RIGHT = FOLLOWER_X + 0.65
 
 # routing channels
 RL_Y = 16.22
+OUTPUT_PIN_Y = 13.3
+DROP_Y = 13.9
+EMITTER_VIA_Y = 14.3
 CT_Y = 17.9
 BS_Y = 19.2
 BAR = [19.88, 21.13]
@@ -72,6 +77,7 @@ TE_Y = [22.7, 23.95]
 TC_Y = [24.3, 25.55]
 TOP_Y = 26.98
 SC_Y = [18.27, 19.37]
+YN_TRUNK_BOTTOM = 6.5
 
 def ra_column(index)
   Ithaca.column(RA_INNER, RA_PITCH, RA_COLUMN, index)
@@ -178,8 +184,8 @@ right = Ithaca::Side.new(row, 1, CENTRE)
 
 # core transistors
 left.npn("XQA1", LEFT, ROW_Y[0], mirror: true)
-right.npn("XQA2", LEFT, ROW_Y[0], mirror: true)
-left.npn("XQA4", LEFT, ROW_Y[1])
+right.npn("XQA4", LEFT, ROW_Y[0], mirror: true)
+left.npn("XQA2", LEFT, ROW_Y[1])
 right.npn("XQA3", LEFT, ROW_Y[1])
 left.npn("XQB1", LEFT, ROW_Y[2], mirror: true)
 right.npn("XQB2", LEFT, ROW_Y[2], mirror: true)
@@ -213,45 +219,49 @@ bar = Ithaca.metal_width("Metal2", TAIL)
   side.rect("Metal3", edge[2] - 0.625, RL_Y - 0.555, edge[2] + 0.625, RAIL_INNER + 0.1)
 end
 
-# Y and YN: trunks down the load columns, level stubs onto the collectors of the A pairs.
-# Each stub keeps the same gap from the emitter line beside it, so that EB and EBN load
-# Y and YN alike.
+# Y and YN: trunks down the load columns and a band across the core, Y under the lower
+# A row and YN over the upper. EB and EBN cross the YN band but not the Y band, so the YN
+# trunk runs on below its band to YN_TRUNK_BOTTOM, a length set by extraction to load Y
+# and YN alike. Set it again whenever the core's wiring changes.
 gap = 0.4
-[[left, "XQA1", "XQA4", "Y"], [right, "XQA2", "XQA3", "YN"]].each do |side, lower, upper, net|
+[[left, "XQA1", "XQA4", "Y"], [right, "XQA3", "XQA2", "YN"]].each do |side, near, far, net|
   edge = core[0]
   side.vias(1, edge[2], RL_Y, 3, 3)
-
-  # the lower row's collector faces down, so its stub runs under the emitter line
-  collector = d[lower]["C"]
-  stub_top = d[lower]["E"].bottom - gap
-  y = stub_top - bar / 2
-  side.rect("Metal1", LEFT - EMITTER_HALF, y - 0.4, LEFT + EMITTER_HALF, collector.top)
-  side.vias(1, LEFT, y, 4, 2)
-  side.rect("Metal2", edge[0] + 0.02, stub_top - bar, LEFT + 0.8, stub_top)
-  side.rect("Metal2", edge[0] + 0.02, stub_top - bar, edge[1] - 0.02, RL_Y + 0.555)
-
-  collector = d[upper]["C"]
-  stub_bottom = d[upper]["E"].top + gap
-  y = stub_bottom + bar / 2
-  side.rect("Metal1", LEFT - EMITTER_HALF, collector.bottom, LEFT + EMITTER_HALF, y + 0.4)
-  side.vias(1, LEFT, y, 4, 2)
-  side.rect("Metal2", edge[0] + 0.02, stub_bottom, LEFT + 0.8, stub_bottom + bar)
-  top = stub_bottom + bar
-  row.signal_pin(net, side.x(Ithaca.track(CENTRE - 4.8)), top - 0.055, top + 0.945)
+  if net == "Y"
+    top = d[near]["E"].bottom - gap
+    bottom = top - bar
+    trunk = bottom
+  else
+    bottom = d[near]["E"].top + gap
+    top = bottom + bar
+    trunk = YN_TRUNK_BOTTOM
+  end
+  y = (bottom + top) / 2
+  side.rect("Metal2", edge[0] + 0.02, trunk, edge[1] - 0.02, RL_Y + 0.555)
+  side.rect("Metal2", edge[0] + 0.02, bottom, RIGHT + 0.8, top)
+  [[near, LEFT], [far, RIGHT]].each do |name, column|
+    collector = d[name]["C"]
+    low, high = [y - gap, y + gap, collector.bottom, collector.top].minmax
+    side.rect("Metal1", column - EMITTER_HALF, low, column + EMITTER_HALF, high)
+    side.vias(1, column, y, 4, 2)
+  end
+  pin_x = Ithaca.track(edge[2])
+  row.signal_pin(net, side.x(pin_x), OUTPUT_PIN_Y, OUTPUT_PIN_Y + 1.0)
 end
 
-# EB and EBN: each A pair's emitters joined on Metal2, then up the outside of the pairs
-# on Metal1 to the B pair's collectors, EB on the left and EBN on the right. Both risers
-# reach down to the lower A row, so the Y and YN stubs that cross them see the same overlap.
-riser = [CENTRE - 6.575, CENTRE - 4.075]
-[[left, "XQA1", "XQB1"], [right, "XQA3", "XQB2"]].each do |side, pair, lower|
-  emitter = d[pair]["E"]
-  centre = (riser[0] + riser[1]) / 2
-  side.rect("Metal2", centre - 0.81, emitter.bottom, RIGHT + EMITTER_HALF, emitter.top)
-  side.vias(1, centre, emitter.center.y, 4, 2)
-  collector = d[lower]["C"]
-  side.rect("Metal1", riser[0], d["XQA1"]["E"].center.y - 0.45, riser[1], collector.top)
-  side.rect("Metal1", riser[0], collector.top - span, LEFT + EMITTER_HALF, collector.top)
+# EB and EBN: Metal3 straight up each column from both A emitters and over the AI, AIN
+# and YN lines, then Metal2 under the VB rail. The last stretch to the B device's
+# collector is Metal1, which keeps EB and EBN away from CT's Metal2 just above.
+[[left, "XQA1", "XQA2", "XQB1"], [right, "XQA4", "XQA3", "XQB2"]].each do |side, lower, upper, steering|
+  half = bar / 2
+  low = d[lower]["E"].center.y
+  side.vias(2, LEFT, low, 3, 3)
+  side.vias(2, LEFT, d[upper]["E"].center.y, 3, 3)
+  side.rect("Metal3", LEFT - half, low - 0.555, LEFT + half, DROP_Y + 0.35)
+  side.vias(2, LEFT, DROP_Y, 4, 2)
+  side.rect("Metal2", LEFT - half, DROP_Y - 0.35, LEFT + half, EMITTER_VIA_Y + 0.35)
+  side.vias(1, LEFT, EMITTER_VIA_Y, 4, 2)
+  side.rect("Metal1", LEFT - EMITTER_HALF, EMITTER_VIA_Y - 0.35, LEFT + EMITTER_HALF, d[steering]["C"].top)
 end
 
 # A and AN onto RA's first foot. AI and AIN leave RA's second foot on Metal2, each at its
@@ -259,7 +269,7 @@ end
 # opposite sides, on Metal1. The two lines cross, and are drawn alike but for that height.
 ra = (1..2).map { |index| ra_column(index) }
 pin_x = Ithaca.track(ra[1][2])
-[[left, "XRA", "XQA1", "XQA3", "A", AI_Y], [right, "XRAN", "XQA2", "XQA4", "AN", AIN_Y]].each do |side, prefix, near, far, net, level|
+[[left, "XRA", "XQA1", "XQA3", "A", AI_Y], [right, "XRAN", "XQA4", "XQA2", "AN", AIN_Y]].each do |side, prefix, near, far, net, level|
   pieces = Ithaca.names(prefix, 2).reverse.each_with_index.map do |name, index|
     side.upright(name, RA_COLUMN, 13.0, ra[index][0], RA_FOOT)
   end
@@ -282,10 +292,10 @@ pin_x = Ithaca.track(ra[1][2])
   side.rect("Metal1", far_x - THIN / 2, level - LANDING, far_x + THIN / 2, d[far]["B"].top)
 end
 
-# CT: the B pair's emitters joined on Metal2, over the load columns to RTCA's column and
-# up it on Metal3 to its top
+# CT: the B pair's emitters joined on Metal2 as wide as the tail current needs, over the
+# load columns to RTCA's column and up it on Metal3 to its top
 emitter = d["XQB1"]["E"]
-row.rect("Metal2", LEFT - EMITTER_HALF, emitter.bottom, RIGHT + EMITTER_HALF, emitter.top)
+row.rect("Metal2", LEFT, emitter.center.y - bar / 2, RIGHT, emitter.center.y + bar / 2)
 edge = core[2]
 row.rect("Metal2", edge[2] - 0.555, CT_Y - bar / 2, LEFT - EMITTER_HALF + 0.1, CT_Y + bar / 2)
 row.cut_block(2, edge[2], CT_Y, 3, 3)
