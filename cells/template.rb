@@ -252,6 +252,25 @@ module Ithaca
       [lower, upper].each { |metal| rect(metal, x - half_x, y - half_y, x + half_x, y + half_y) }
     end
 
+    # Two upright pieces stacked in one column, the lower one's head joined to the upper
+    # one's foot on Metal1 and Metal2 together, with a 3 x 3 block of Via1 on each head.
+    # The two layers carry a tail current that a head alone is too narrow for on Metal1.
+    def stacked_join(lower, upper, edge)
+      left, right, centre = edge[0] + 0.02, edge[1] - 0.02, edge[2]
+      rect("Metal1", left, lower.top - 1.11, right, upper.bottom + 1.11)
+      cut_block(1, centre, lower.top - 0.555, 3, 3)
+      cut_block(1, centre, upper.bottom + 0.555, 3, 3)
+      rect("Metal2", left, lower.top - 1.11, right, upper.bottom + 1.11)
+    end
+
+    # VB from a base bar above the bias rail down onto it
+    def bias_tap(x, base)
+      rect("Metal1", x - THIN / 2, 15.855, x + THIN / 2, base.top)
+      via1(x, 16.0)
+      rect("Metal2", x - THIN / 2, VB_Y, x + THIN / 2, 16.0)
+      via2(x, VB_Y)
+    end
+
     def pad(layer_name, x, y)
       x, y = snap(x), snap(y)
       half = VIA / 2.0 + VIA_ENCLOSURE

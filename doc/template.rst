@@ -115,8 +115,16 @@ A cell macro loads the template by a path relative to its own file, builds a ``R
      - a cut with its landing squares
    * - ``signal_pin``, ``pin``
      - a port's metal, pin shape and text
+   * - ``cut_block``
+     - a block of Via1 or Via2 cuts with one landing rectangle below and above
+   * - ``stacked_join``, ``bias_tap``
+     - the middle join of two rsil pieces stacked in one column, and a base tied down to the VB rail
    * - ``write(path)``
      - the GDS, read back to confirm it holds the cell
+   * - ``Side.new(row, sign, centre)``
+     - the same helpers for one half of a mirrored cell, drawn in the left half's coordinates, with ``npn``, ``upright`` and ``lying`` placements and the ``join`` and ``chain`` of upright rsil pieces
+   * - ``Ithaca.metal_width``, ``rsil``, ``track``, ``names``, ``column``
+     - a wire's width for its current at the kit's ratings (1 mA per um on Metal1, 2 mA per um above), rsil parameters, the nearest track, piece names and the edges of a column of pieces
 
 The macro raises, and KLayout exits with status 1, when a PCell can't be made or the GDS isn't written.
 

@@ -409,25 +409,15 @@ row.cut_block(1, re[2], top_y, 3, 3)
 row.rect("Metal2", re[0] + 0.02, 22.6, CENTRE, 23.85)
 row.rect("Metal2", re[0] + 0.02, 22.6, re[1] - 0.02, top_y + 0.555)
 
-# RE's middle joined on Metal1 and Metal2 together, which carries the tail current
-# through heads narrower than the Metal1 rating asks for
-lower = d["XREB"]["high"]
-upper = d["XREA"]["low"]
-row.rect("Metal1", re[0] + 0.02, lower.top - 1.11, re[1] - 0.02, upper.bottom + 1.11)
-row.cut_block(1, re[2], lower.top - 0.555, 3, 3)
-row.cut_block(1, re[2], upper.bottom + 0.555, 3, 3)
-row.rect("Metal2", re[0] + 0.02, lower.top - 1.11, re[1] - 0.02, upper.bottom + 1.11)
+# RE's middle
+row.stacked_join(d["XREB"]["high"], d["XREA"]["low"], re)
 
 # RE's foot into the rail, widened under RMB
 foot = d["XREB"]["low"]
 row.rect("Metal1", core[3][0] + 0.02, Ithaca::RAIL_WIDTH / 2.0 - 0.1, re[1] - 0.02, foot.top)
 
 # VB from the tail's base down to the bias rail
-base = d["XQT"]["B"]
-row.rect("Metal1", CENTRE - THIN / 2, 15.855, CENTRE + THIN / 2, base.top)
-row.via1(CENTRE, 16.0)
-row.rect("Metal2", CENTRE - THIN / 2, VB_Y, CENTRE + THIN / 2, 16.0)
-row.via2(CENTRE, VB_Y)
+row.bias_tap(CENTRE, d["XQT"]["B"])
 
 # D and DN below the data pair
 [[left, "D"], [right, "DN"]].each do |side, net|
