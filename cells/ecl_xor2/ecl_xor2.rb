@@ -17,7 +17,7 @@ LANDING = Ithaca::VIA / 2.0 + Ithaca::VIA_ENCLOSURE
 
 # Wire currents in mA: the tail path and each follower path at their most
 TAIL = 2.5
-FOLLOWER = 2.2
+FOLLOWER = 3.2
 
 # npn13G2 rows of the core: the A pairs, the B pair and the tail. The devices on one
 # common emitter share a column, XQA1 and XQA2 under XQB1 on the left (EB) and XQA4 and
@@ -33,6 +33,10 @@ RIGHT = CENTRE + PAIR
 # half widths of an npn13G2's drawn emitter and base
 EMITTER_HALF = 0.925
 BASE_HALF = 0.975
+
+# Metal1 onto a follower's or sink's collector bar reaches past the bar's ends, as far
+# as the follower current needs
+COLLECTOR_FOLLOWER = Ithaca.metal_width("Metal1", FOLLOWER) / 2 + 0.05
 
 # RA (w = 1.0) stands in two columns beside the pairs, 0.49 um from their pSD (EXTB.c),
 # with its feet between the A rows, midway between the AI and AIN lines.
@@ -76,7 +80,7 @@ HEAD_Y = 21.9
 TE_Y = [22.7, 23.95]
 TC_Y = [24.3, 25.55]
 TOP_Y = 26.98
-SC_Y = [18.27, 19.37]
+SC_Y = 18.27
 YN_TRUNK_BOTTOM = 6.5
 
 def ra_column(index)
@@ -117,9 +121,9 @@ def follower(row, sign, suffix)
 
   # VCC into the follower's collector from the rail
   collector = qf["C"]
-  side.rect("Metal1", column_x - EMITTER_HALF, collector.bottom, column_x + EMITTER_HALF, collector.bottom + 1.37)
-  side.stack(column_x + 0.45, collector.bottom + 0.76, 2, 3)
-  side.rect("Metal3", column_x - 0.1, collector.bottom + 0.205, column_x - 0.1 + wide, RAIL_INNER + 0.1)
+  side.rect("Metal1", column_x - COLLECTOR_FOLLOWER, collector.bottom, column_x + COLLECTOR_FOLLOWER, collector.bottom + 1.37)
+  side.stack(column_x + 0.45, collector.bottom + 0.76, 3, 3)
+  side.rect("Metal3", column_x + 0.45 - wide / 2, collector.bottom + 0.205, column_x + 0.45 + wide / 2, RAIL_INNER + 0.1)
 
   # B onto the follower's base
   base = qf["B"]
@@ -133,10 +137,10 @@ def follower(row, sign, suffix)
   emitter = qf["E"]
   edge = edges[0]
   head = rsc.first["high"]
-  side.rect("Metal2", edge[2] - wide / 2, 22.8, column_x - EMITTER_HALF + 0.1, 22.8 + wide)
-  side.rect("Metal2", edge[2] - wide / 2, 22.8, edge[2] + wide / 2, head.top)
+  side.rect("Metal2", edge[2] - wide / 2, emitter.bottom, column_x - EMITTER_HALF + 0.1, emitter.bottom + wide)
+  side.rect("Metal2", edge[2] - wide / 2, emitter.bottom, edge[2] + wide / 2, head.top)
   side.rect("Metal1", edge[0] + 0.02, head.top - 1.11, edge[1] - 0.02, head.top)
-  side.vias(1, edge[2], head.top - 0.555, 2, 3)
+  side.vias(1, edge[2], head.top - 0.555, 3, 3)
 
   # BS to the B pair's base, a thin line that carries only base current
   bs_x = column_x + 0.6
@@ -150,20 +154,20 @@ def follower(row, sign, suffix)
   edge = edges[7]
   head = rsc.last["high"]
   side.rect("Metal1", edge[0] + 0.02, head.top - 1.11, edge[1] - 0.02, head.top)
-  side.vias(1, edge[2], head.top - 0.555, 2, 3)
-  side.rect("Metal2", edge[2] - wide / 2, SC_Y[0], edge[2] + wide / 2, head.top)
+  side.vias(1, edge[2], head.top - 0.555, 3, 3)
+  side.rect("Metal2", edge[2] - wide / 2, SC_Y, edge[2] + wide / 2, head.top)
   collector = qs["C"]
-  sc_x = column_x - 0.4
-  side.rect("Metal2", edge[2] - wide / 2, SC_Y[0], sc_x + 0.555, SC_Y[1])
-  side.rect("Metal1", column_x - EMITTER_HALF, collector.bottom, column_x + EMITTER_HALF, SC_Y[0] + 0.7)
-  side.vias(1, sc_x, SC_Y[0] + 0.35, 3, 2)
+  sc_x = column_x - 0.55
+  side.rect("Metal2", edge[2] - wide / 2, SC_Y, sc_x + 0.76, SC_Y + wide)
+  side.rect("Metal1", column_x - COLLECTOR_FOLLOWER, collector.bottom, column_x + COLLECTOR_FOLLOWER, SC_Y + 0.7)
+  side.vias(1, sc_x, SC_Y + 0.35, 4, 2)
 
   # SE straight down from the sink's emitter to RSEA's inner head; RSEB's inner head
   # into the rail
   se_x = BAND_RIGHT - 0.65
   head = rse[1][side.inner]
-  side.vias(1, se_x, head.center.y, 3, 2)
-  side.rect("Metal2", se_x - wide / 2, head.center.y - 0.35, se_x + wide / 2, qs["E"].bottom + 0.2)
+  side.vias(1, se_x, head.center.y, 3, 3)
+  side.rect("Metal2", se_x - wide / 2, head.center.y - 0.555, se_x + wide / 2, qs["E"].bottom + 0.2)
   head = rse[0][side.inner]
   side.rect("Metal1", BAND_RIGHT - 0.07 - Ithaca.metal_width("Metal1", FOLLOWER), Ithaca::RAIL_WIDTH / 2.0 - 0.1,
             BAND_RIGHT - 0.07, head.top)
@@ -337,24 +341,14 @@ row.cut_block(1, re[2], TOP_Y, 3, 3)
 row.rect("Metal2", re[0] + 0.02, TE_Y[0], CENTRE, TE_Y[1])
 row.rect("Metal2", re[0] + 0.02, TE_Y[0], re[1] - 0.02, TOP_Y + 0.555)
 
-# RE's middle joined on Metal1 and Metal2 together, which carries the tail current
-# through heads narrower than the Metal1 rating asks for
-lower = d["XREB"]["high"]
-upper = d["XREA"]["low"]
-row.rect("Metal1", re[0] + 0.02, lower.top - 1.11, re[1] - 0.02, upper.bottom + 1.11)
-row.cut_block(1, re[2], lower.top - 0.555, 3, 3)
-row.cut_block(1, re[2], upper.bottom + 0.555, 3, 3)
-row.rect("Metal2", re[0] + 0.02, lower.top - 1.11, re[1] - 0.02, upper.bottom + 1.11)
+# RE's middle
+row.stacked_join(d["XREB"]["high"], d["XREA"]["low"], re)
 
 # RE's foot into the rail, widened outwards under the follower column
 foot = d["XREB"]["low"]
 row.rect("Metal1", re[1] - 0.04 - span, Ithaca::RAIL_WIDTH / 2.0 - 0.1, re[1] - 0.02, foot.top)
 
 # VB from the tail's base down to the bias rail
-base = d["XQT"]["B"]
-row.rect("Metal1", CENTRE - THIN / 2, 15.855, CENTRE + THIN / 2, base.top)
-row.via1(CENTRE, 16.0)
-row.rect("Metal2", CENTRE - THIN / 2, VB_Y, CENTRE + THIN / 2, 16.0)
-row.via2(CENTRE, VB_Y)
+row.bias_tap(CENTRE, d["XQT"]["B"])
 
 row.write($out)
