@@ -3,10 +3,10 @@
 
 load File.join(File.dirname(File.expand_path(__FILE__)), "..", "template.rb")
 
-# The core, its rsil and a follower column on each side need 158.2 sites. Cell ends one to
-# three sites from a multiple of 50 break the rail tie cuts on abutment, and some widths
-# (199, 211, 250) the ring's contacts, so run signoff's abutment check after any change
-# of width.
+# The core, its rsil and a follower column on each side need 181.5 sites, and 182 puts
+# the ring's contacts too close on abutment. Cell ends one to three sites from a multiple
+# of 50 break the rail tie cuts, and other widths (199, 211, 250) the ring's contacts too,
+# so run signoff's abutment check after any change of width.
 SITES = 183
 CENTRE = SITES * Ithaca::SITE_WIDTH / 2
 VB_Y = Ithaca::VB_Y
