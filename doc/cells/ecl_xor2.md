@@ -38,7 +38,7 @@ A reaches the upper pairs' bases through 200 ohm of rsil (RA, RAN). See Matched 
 | XQS, XQSN | npn13G2, Nx = 1 | follower sinks, SC VB SE |
 | XRSE(N)A/B | rsil, w = 2 um, 2 x 11.50 um (89 ohm) | SE to VEE |
 
-The resistances are those of the kit's rsil model at typ and 27 C and each group's own current (2 mA in the tail path, 2.5 mA in the sinks), from benches/probes/ecl_xor2_rsil.sp. They shrink by a factor of 0.79 at -40 C and grow by 1.31 at 125 C. Every rsil that carries a current stays within the kit's rsil PCell Imax of 2 mA per um of width: the tail path carries at most 2.5 mA in 1.5 um, and each follower path at most 3.2 mA in 2 um.
+The resistances are those of the kit's rsil model at typ and 27 C and each group's own current (2 mA in the tail path, 2.5 mA in the sinks), from benches/probes/ecl_xor2_rsil.sp. They shrink by a factor of 0.79 at -40 C and grow by 1.31 at 125 C. Every rsil that carries a current stays within the kit's rsil PCell Imax of 2 mA per um of width: the tail path carries at most 2.5 mA in 1.5 um, and each follower path at most 3.2 mA in 2 um, for which the follower wiring and its via blocks are sized.
 
 ## Follower sizing
 
@@ -47,21 +47,21 @@ Each follower current is sized from the load it drives, at least 0.15 V x C_L / 
 | Netlist | C_L (fF) | Least current, 0.15 V x C_L / 4.5 ps (mA) | Sink current, typ and 27 C (mA) |
 |---|---|---|---|
 | schematic | 52.8 | 1.76 | 2.54 |
-| extracted | 70.4 | 2.35 | 2.54 |
+| extracted | 72.6 | 2.42 | 2.54 |
 
-Both rows were run at typ and 27 C on commit 8b30808, the extracted one with the netlists of the `signoff run` of the measured table below. The sinks were first drawn at 1.4 mA on 1 um rsil, and the extracted load of that layout was 55 fF, which needed 1.84 mA. A wider rsil raises the current but adds its own capacitance to the load, so the sink rsil went to 2 um and RSE was shortened. The follower sinks therefore draw more than the tail. Most of the load is the sink's own collector side (RSC's capacitance to the substrate and the sink's collector junction), which a follower with a plain rsil pull-down would not avoid, since that rsil would be longer still.
+Both rows were run at typ and 27 C on commit 3ae68f7, the extracted one with the netlists of the `signoff run` of the measured table below. The sinks were first drawn at 1.4 mA on 1 um rsil, and the extracted load of that layout was 55 fF, which needed 1.84 mA. A wider rsil raises the current but adds its own capacitance to the load, so the sink rsil went to 2 um and RSE was shortened. The follower sinks therefore draw more than the tail. Most of the load is the sink's own collector side (RSC's capacitance to the substrate and the sink's collector junction), which a follower with a plain rsil pull-down would not avoid, since that rsil would be longer still.
 
 ## Matched paths
 
 The B path has a follower and a second stack level more than the A path. On the schematic without RA, B-to-Y took 6.08 ps against 3.49 ps for A-to-Y at typ, and 8.80 ps against 4.77 ps at slow (ecl_xor2_tran by `signoff sim --schematic` on commit ddf22fc). The difference at slow, 4.0 ps, left no room under the 5 ps of ecl_xor2_ab for the wiring of the layout. Most of it is not the follower: raising the follower current from 1.4 to 1.7 mA moved B-to-Y by less than 0.1 ps. It is the lower pair handing its current up through an upper pair, whose common emitter must move before that pair conducts.
 
-We therefore slow the A path to the B path's delay, and do not try to speed up B. A series rsil in each A line forms an RC with the upper pairs' base charge, and 200 ohm brought the difference to 0.17 ps at typ and 0.21 ps at slow on the schematic (commit f0bcd7f). On the extracted cell it is 0.52 ps at typ and 0.68 ps at slow, because the wiring of EB and EBN slows the B path a little more than the wiring of AI and AIN slows A. Because RA is rsil, its delay follows the load rsil and the tail current over temperature and corner, as the B path's does. The cell's worst delay, set by the B path, is unchanged, and the A path gives up about 2.5 ps. A block that needs a fast A input, and does not care how A and B line up, would want a variant without RA.
+We therefore slow the A path to the B path's delay, and do not try to speed up B. A series rsil in each A line forms an RC with the upper pairs' base charge, and 200 ohm brought the difference to 0.17 ps at typ and 0.21 ps at slow on the schematic (commit f0bcd7f). On the extracted cell it is 0.55 ps at typ and 0.71 ps at slow, because the wiring of EB and EBN slows the B path a little more than the wiring of AI and AIN slows A. Because RA is rsil, its delay follows the load rsil and the tail current over temperature and corner, as the B path's does. The cell's worst delay, set by the B path, is unchanged, and the A path gives up about 2.5 ps. A block that needs a fast A input, and does not care how A and B line up, would want a variant without RA.
 
 The difference is checked in two ways. The bench's own figure takes the worse edge of each input over both states of the other, from differential crossing to differential crossing. `test_ab_difference_against_a_second_simulation` toggles one input alone in its own run and times it from the input's 50% point to Y's. It requires both delays within 15% and the difference within 0.6 ps. `test_delays_against_a_second_measurement` reads every event's delay from the written waveforms within 0.1 ps.
 
 ## Measured
 
-The figures below come from `signoff run signoff/ecl.toml` on commit 8b30808, on the extracted cell (Magic's wiring capacitance, 280 fF in all) with VB from an extracted bias_tail in every bench. Its report is build/signoff/ecl/report.json, with the other figures in the runs' logs. Delays run from the input's differential crossing to the output's, and each is the worse of the two edges and of both states of the other input.
+The figures below come from `signoff run signoff/ecl.toml` on commit 3ae68f7, on the extracted cell (Magic's wiring capacitance, 291 fF in all) with VB from an extracted bias_tail in every bench. Its report is build/signoff/ecl/report.json, with the other figures in the runs' logs. Delays run from the input's differential crossing to the output's, and each is the worse of the two edges and of both states of the other input.
 
 | Figure | typ | slow | Limit |
 |---|---|---|---|
@@ -71,10 +71,10 @@ The figures below come from `signoff run signoff/ecl.toml` on commit 8b30808, on
 | Supply current at 27 C (mA) | 7.10 | 6.28 | |
 | Supply current, greatest over -40 to 125 C and 3.8 to 4.2 V (mA) | 8.97 | 8.05 | |
 | A-to-Y delay (ps) | 6.87 | 10.00 | |
-| B-to-Y delay (ps) | 7.40 | 10.68 | |
-| A-to-B difference (ps) | 0.52 | 0.68 | 5.0 at most |
+| B-to-Y delay (ps) | 7.42 | 10.72 | |
+| A-to-B difference (ps) | 0.55 | 0.71 | 5.0 at most |
 | Skew, greatest of the eight edges, with its sign (ps) | -1.36 | -1.79 | 2.0 at most |
-| Skew under mismatch, mean and 3 sigma of 30 samples (ps) | -3.67 to 1.30 | | 3.0 at most |
+| Skew under mismatch, mean and 3 sigma of 30 samples (ps) | -3.68 to 1.30 | | 3.0 at most |
 | Greatest Vce, any device, 3.8 and 4.2 V (V) | 1.49 | 1.45 | 1.6 at most |
 | Least base current of a device carrying 10 uA or more (uA) | 2.94 | 4.42 | 0 at least |
 | Area (um2) | 2656.3 (183 sites, 87.84 x 30.24 um) | | |
@@ -83,7 +83,7 @@ The swing and tail current are read at the corner's own supply, the Vce and base
 
 The transient bench moves A at 100, 200, 400 and 500 ps and B at 300, 600, 800 and 900 ps, so each input switches both ways with the other input low and high, and loads each output with 10 fF and one side of an npn13G2 pair on an ideal 2 mA tail, as the data input of an ecl_latch_noef would. It stops with an error, and prints no figure, when an output crossing is missing or falls more than 50 ps after its input edge, when an output swings less than 0.25 V, or when Y before an edge is not A xor B.
 
-The skew under mismatch misses its row. On a B edge the two outputs move unevenly: the upper pair that takes the current must first pull its common emitter (EB or EBN) down by the difference between an idle and a conducting Vbe, which delays the output that falls, while the output that rises follows the other pair at once. On the schematic the B edges give 0.9 ps at slow, and a schematic run with 7 fF added to EB and EBN gave 2.2 ps. The first layout had about 6.7 fF on each and 2.21 ps at slow (commit 1108209). The layout now stands each common emitter in one device column, with 3.8 fF on each, and the B edges give 1.79 ps at most. The A edges give 0.47 ps at most. Under mismatch the figure is the edge of largest magnitude in each sample, so it jumps between B edges of either sign, and its 3 sigma reaches -3.67 ps against the row's 3 ps. The row stays on the pending list. A common emitter that moves less on a B edge is the fix still to be found.
+The skew under mismatch misses its row. On a B edge the two outputs move unevenly: the upper pair that takes the current must first pull its common emitter (EB or EBN) down by the difference between an idle and a conducting Vbe, which delays the output that falls, while the output that rises follows the other pair at once. On the schematic the B edges give 0.9 ps at slow, and a schematic run with 7 fF added to EB and EBN gave 2.2 ps. The first layout had about 6.7 fF on each and 2.21 ps at slow (commit 1108209). The layout now stands each common emitter in one device column, with 3.8 fF on each, and the B edges give 1.79 ps at most. The A edges give 0.47 ps at most. Under mismatch the figure is the edge of largest magnitude in each sample, so it jumps between B edges of either sign, and its 3 sigma reaches -3.68 ps against the row's 3 ps. The row stays on the pending list. A common emitter that moves less on a B edge is the fix still to be found.
 
 For comparison, the kit's sg13g2_xor2_1 in its typical Liberty (sg13g2_stdcell_typ_1p20V_25C) gives, at its smallest input transition (18.6 ps) and a load of 23.4 fF, 139 to 206 ps from A to X and 134 to 203 ps from B to X, over both edges and both states of the other input.
 
