@@ -162,7 +162,7 @@ The bias_tail circuit was read before layout by one reviewer who had only the re
    * - 3
      - Below about 3.4 V the follower saturates against RCB and the loop opens. Between 2.0 and 3.15 V the replica then carries up to 1 mA at 2.1 to 2.2 V of Vce with its base current reversed, on every power-up.
      - medium
-     - Not fixed. It lies below the rated supply, where no row applies, and the datasheet states that bias_tail is specified from 3.8 V and that the supply must ramp through 2 to 3.4 V without dwelling there.
+     - Not fixed. It lies below the rated supply, where no row applies, and the datasheet states that bias_tail is specified from 3.8 V and that the supply must ramp through 1.6 to 3.4 V without dwelling there.
    * - 4
      - The load limit is the follower's headroom, not the loop. The swing loss stays under 1% up to 32 tails and reaches 5% near 52 at wcs, 3.8 V and 125 C.
      - low
@@ -250,7 +250,7 @@ One reviewer who had no part in the change read the requirements and the whole p
 Random draw on ecl_latch_ef, ecl_xor2 and bias_tail
 ---------------------------------------------------
 
-Ten layout and schematic faults were drawn at random on ecl_latch_ef, ecl_xor2 and bias_tail, each planted in both views where LVS would otherwise catch it, and signed off in full. Four were caught on their merits: RF doubled, XQB's collector metal cut, XQ1's emitter on kb, and XQ1's collector and emitter swapped. Two failed only because the ecl_latch_ef DC bench lost its operating point at one point, and four passed every check. The cases below come from that draw and from a read of the benches that followed it.
+Ten layout and schematic faults were drawn at random on ecl_latch_ef, ecl_xor2 and bias_tail, each planted in both views where LVS would otherwise catch it, and signed off in full. Four were caught on their merits: RF doubled, XQB's collector metal cut, XQ1's emitter on kb, and XQ1's collector and emitter swapped. Two failed only because the ecl_latch_ef DC bench lost its operating point at one point, and four passed every check. The cases below come from that draw and from a read of the benches and datasheets that followed it.
 
 .. list-table::
    :header-rows: 1
@@ -274,3 +274,6 @@ Ten layout and schematic faults were drawn at random on ecl_latch_ef, ecl_xor2 a
    * - 5
      - A Metal1 pad removed from an ecl_xor2 sink rsil head left the head connected through the via block's own landing, so no figure moved, but about 2.8 mA per um (3.2 mA) then runs sideways in that Metal1 against 1 mA per um.
      - Not fixed. Neither signoff nor the project judges current density inside a cell, and ``ithaca:check:cell_current`` stays pending. The rail-current check of the routed block is to be built so that it can later read a cell's own wiring as well.
+   * - 6
+     - The latch skew held only at the bench's square clock and load, the ecl_xor2 delays only from ideal sources, and XQ3 of bias_tail exceeded 1.6 V of Vce below 3.4 V of VCC.
+     - The datasheets state these conditions.

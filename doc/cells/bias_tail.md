@@ -146,4 +146,4 @@ The RBE and R3 pad lies over three of the tie's four columns of cuts, and RBE's 
 
 ## Limits of use
 
-bias_tail is specified from 3.8 to 4.2 V. Below about 3.4 V XQB saturates against RCB and the loop opens. The review of bias_tail found that between 2.0 and 3.15 V XQ3 then carries up to 1 mA at 2.1 to 2.2 V of Vce with its base current reversed, so the supply must ramp through that range and never dwell in it. A fast step of VCC couples onto VB through RV and RF faster than the loop can answer. A 0.2 V step in 20 ps at typ and 27 C moved VB by up to 55 mV with 0.1 pF on the rail, 47 mV with 1 pF and 34 mV with 3 pF. A 50 uA step of load moved VB by 3.3 mV at most. Both come from benches/probes/bias_tail_step.sp on the schematic of commit 7694cdc. VCC must therefore be decoupled at the segment, and the cells' own supply current, which ECL keeps constant, makes no such step. The swing of a cell follows its own tail's Vce by about 1 mV of V_RE for 0.1 V, through the tail's heating, so the unit tail of the benches sits where the latch's tail sits.
+bias_tail is specified from 3.8 to 4.2 V. Below about 3.4 V XQB saturates against RCB and the loop opens. While it is open, XQ3 can stand above 1.6 V of Vce, the headroom limit of the library, from 1.6 V of VCC up to about 3.4 V. The review of bias_tail found that between 2.0 and 3.15 V XQ3 carries up to 1 mA at 2.1 to 2.2 V of Vce with its base current reversed. The supply must therefore ramp through the whole range from 1.6 to 3.4 V and never dwell in it. A fast step of VCC couples onto VB through RV and RF faster than the loop can answer. A 0.2 V step in 20 ps at typ and 27 C moved VB by up to 55 mV with 0.1 pF on the rail, 47 mV with 1 pF and 34 mV with 3 pF. A 50 uA step of load moved VB by 3.3 mV at most. Both come from benches/probes/bias_tail_step.sp on the schematic of commit 7694cdc. VCC must therefore be decoupled at the segment, and the cells' own supply current, which ECL keeps constant, makes no such step. The swing of a cell follows its own tail's Vce by about 1 mV of V_RE for 0.1 V, through the tail's heating, so the unit tail of the benches sits where the latch's tail sits.

@@ -86,7 +86,9 @@ On the 64-site cell with its feed ties, the full `signoff run signoff/ecl.toml` 
 
 The swing and tail current are read at the corner's own supply (4.0 V typ, 3.8 V slow), the Vce and base current over 3.8 and 4.2 V and -40 to 125 C. The supply current is the cell's own, without bias_tail, read in a 0 V source in the cell's VCC. It is the tail plus four sinks plus the small base currents, so a row of EF latches draws about 0.06 mA per um of rail at typ and 27 C.
 
-The skew bench is that of ecl_latch_noef with the clock at level T and D at level S. It clocks the latch at 20 GHz and loads each output with 10 fF and two npn13G2 pairs on ideal 2 mA tails whose collectors sit at level S, as the data inputs of two EF latches would. Skew is the Q crossing minus the QN crossing at the mid level of the measured cycle.
+The skew bench is that of ecl_latch_noef with the clock at level T and D at level S. It drives the clock pins with a 20 GHz square clock of 10 ps edges and loads each output with 10 fF and two npn13G2 pairs on ideal 2 mA tails whose collectors sit at level S, as the data inputs of two EF latches would. Skew is the Q crossing minus the QN crossing at the mid level of the measured cycle.
+
+The skew figures and the 2.0 ps limit hold only for that clock and that load. A 20 GHz sine clock with the same levels gives a larger skew. With a sine clock the skew exceeds 2.0 ps, and the cell fails the limit, when each output carries only the other latch of its 2:1 divider and 10 fF at 125 C and 3.8 V.
 
 ## Supply feeds
 

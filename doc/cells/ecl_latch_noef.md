@@ -65,7 +65,9 @@ The area is that of the 13-site cell (24.96 by 30.24 um), from `signoff run sign
 
 On the 13-site cell with its feed ties, the full `signoff run signoff/ecl.toml` on commit 5f08025 (`make signoff`) met every row of the cell. The DC figures did not move. The greatest skew at the rows' points read 0.54 ps (slow), and the skew under mismatch -2.37 to 2.07 ps, against -2.22 to 2.31 ps in the table above. The nominal edges moved by 0.005 ps at most, so we take the change under mismatch to come from the mismatch draw of the redrawn netlist, which follows its devices. That was not run apart.
 
-The skew bench clocks the latch at 20 GHz and loads each output with 10 fF and the clock input of a div2_noef (two clock pairs on 2 mA tails). Skew is the Q crossing minus the QN crossing, at the mid level of the measured cycle, and keeps its sign. The bench stops with an error, and prints no skew, when an edge is missing, an output swings under 0.25 V in the measured cycle, or Q differs from the expected toggle sequence before any rising clock edge from 100 ps on. The skew rows take one value a run, so the bench reports the edge of larger magnitude with its sign (skew_ps) beside both edges (skew_rise_ps and skew_fall_ps). Under mismatch that figure jumps between the two edges, which adds their systematic difference to the spread, so the 3 sigma above is larger than that of either edge alone.
+The skew bench clocks the latch with a 20 GHz square clock of 10 ps edges, brought to level M by npn13G2 followers on ideal 1.8 mA sinks, and loads each output with 10 fF and the clock input of a div2_noef (two clock pairs on 2 mA tails). Skew is the Q crossing minus the QN crossing, at the mid level of the measured cycle, and keeps its sign. The bench stops with an error, and prints no skew, when an edge is missing, an output swings under 0.25 V in the measured cycle, or Q differs from the expected toggle sequence before any rising clock edge from 100 ps on. The skew rows take one value a run, so the bench reports the edge of larger magnitude with its sign (skew_ps) beside both edges (skew_rise_ps and skew_fall_ps). Under mismatch that figure jumps between the two edges, which adds their systematic difference to the spread, so the 3 sigma above is larger than that of either edge alone.
+
+The skew figures and the 2.0 ps limit hold only for that clock and that load. A 20 GHz sine clock with the same levels gives a larger skew. With a sine clock the skew exceeds 2.0 ps, and the cell fails the limit, when each output carries only the other latch of its 2:1 divider and 10 fF at 125 C and 3.8 V, and at 10 GHz with the stated load at the slow corner.
 
 ## DC convergence over supply and temperature
 

@@ -58,7 +58,7 @@ Both rows were run at typ and 27 C on commit 3ae68f7, the extracted one with the
 
 The B path has a follower and a second stack level more than the A path. On the schematic without RA, B-to-Y took 6.08 ps against 3.49 ps for A-to-Y at typ, and 8.80 ps against 4.77 ps at slow (ecl_xor2_tran by `signoff sim --schematic` on commit ddf22fc). The difference at slow, 4.0 ps, left no room under the 5 ps of ecl_xor2_ab for the wiring of the layout. Most of it is not the follower: raising the follower current from 1.4 to 1.7 mA moved B-to-Y by less than 0.1 ps. It is the lower pair handing its current up through an upper pair, whose common emitter must move before that pair conducts.
 
-We therefore slow the A path to the B path's delay, and do not try to speed up B. A series rsil in each A line forms an RC with the upper pairs' base charge, and 200 ohm brought the difference to 0.17 ps at typ and 0.21 ps at slow on the schematic (commit f0bcd7f). On the extracted cell it is 0.16 ps at typ and 0.21 ps at slow (the run of the measured table below). Before the keep-alive it was 0.55 and 0.71 ps, because the wiring of EB and EBN slowed the B path a little more than the wiring of AI and AIN slowed A. Because RA is rsil, its delay follows the load rsil and the tail current over temperature and corner, as the B path's does. The A path gives up about 2.5 ps, so the cell's worst delay is within 0.2 ps of the B path's. A block that needs a fast A input, and does not care how A and B line up, would want a variant without RA.
+We therefore slow the A path to the B path's delay, and do not try to speed up B. A series rsil in each A line forms an RC with the upper pairs' base charge, and 200 ohm brought the difference to 0.17 ps at typ and 0.21 ps at slow on the schematic (commit f0bcd7f). On the extracted cell it is 0.16 ps at typ and 0.21 ps at slow (the run of the measured table below). Before the keep-alive it was 0.55 and 0.71 ps, because the wiring of EB and EBN slowed the B path a little more than the wiring of AI and AIN slowed A. Because RA is rsil, its delay follows the load rsil and the tail current over temperature and corner, as the B path's does. The A path gives up about 2.5 ps, so with inputs from ideal sources the cell's worst delay is within 0.2 ps of the B path's. Behind a level T output, such as that of a transparent ecl_latch_noef, the A path is the slower one, because RA adds to the driver's own resistance into the upper pairs' base charge while B enters a follower. The A-to-B difference and the skew are then larger, but stay within their limits. A block that needs a fast A input, and does not care how A and B line up, would want a variant without RA.
 
 The A-to-B delay difference is the larger of two gaps, one for the rising and one for the falling Y edge, each between the worse B-to-Y delay and the worse A-to-Y delay to that edge over both states of the other input. Delays run from differential crossing to differential crossing. A gap on each edge can't hide behind equal worst delays on opposite edges, which `test_ab_difference_is_the_gap_between_the_worse_edges` checks with forced delays. `test_ab_difference_against_a_second_simulation` toggles one input alone in its own run and times it from the input's 50% point to Y's. It requires both delays within 15% and the difference within 0.6 ps. `test_delays_against_a_second_measurement` reads every event's delay from the written waveforms within 0.1 ps.
 
@@ -104,7 +104,7 @@ The area is that of the layout of commit a99bbaa, from `signoff run signoff/ecl.
 
 On the 46-site cell with its feed ties, the full `signoff run signoff/ecl.toml` on commit 5f08025 (`make signoff`) met every row of the cell. The skew read 0.71 to 0.74 ps, the A-to-B difference 0.15 to 0.20 ps, and the skew under mismatch -0.47 to 1.86 ps, against 0.36 to 1.21 ps in the table above. The wiring capacitance of EB and EBN did not change and the nominal edges moved by 0.004 ps at most, so we take the change under mismatch to come from the mismatch draw of the redrawn netlist, which follows its devices. That was not run apart. In that draw some samples' worst edge is negative, so the paragraph on the skew under mismatch below holds for the run of commit 0054bd4 only.
 
-The transient bench moves A at 100, 200, 400 and 500 ps and B at 300, 600, 800 and 900 ps, so each input switches both ways with the other input low and high, and loads each output with 10 fF and one side of an npn13G2 pair on an ideal 2 mA tail, as the data input of an ecl_latch_noef would. It stops with an error, and prints no figure, when an output crossing is missing or falls more than 50 ps after its input edge, when an output swings less than 0.25 V, or when Y before an edge is not A xor B.
+The transient bench drives A, AN, B and BN from ideal sources with 10 ps edges. It moves A at 100, 200, 400 and 500 ps and B at 300, 600, 800 and 900 ps, so each input switches both ways with the other input low and high, and loads each output with 10 fF and one side of an npn13G2 pair on an ideal 2 mA tail, as the data input of an ecl_latch_noef would. It stops with an error, and prints no figure, when an output crossing is missing or falls more than 50 ps after its input edge, when an output swings less than 0.25 V, or when Y before an edge is not A xor B. The delays, the A-to-B difference and the skew in the table above are for these inputs.
 
 The skew under mismatch meets its row. Each sample's figure is its edge of largest magnitude, and with the keep-alive it is a B edge of positive sign in all 30 samples (one of the two B edges that take Y low), so the figure no longer jumps between B edges of either sign. Thirty samples give the 3 sigma figure to about 13%, and a redrawn netlist has moved a latch's figure by 0.34 ps, both well inside the 1.8 ps left to the limit. Before the keep-alive the figure was -3.68 ps (commit 3ae68f7).
 
