@@ -65,11 +65,11 @@ def run_deck(folder, deck, schematic=None, change=(), bias=BIAS):
     return run_text(folder, deck, text)
 
 
-def built_layout(folder, cell):
-    """Run a cell's macro into folder and read the GDS that it writes."""
+def built_layout(folder, cell, cells=ROOT / "cells"):
+    """Run a cell's macro from cells into folder and read the GDS that it writes."""
     gds = folder / f"{cell}.gds"
     environment = dict(os.environ, KLAYOUT_PATH=str(KIT / "libs.tech" / "klayout"), TMPDIR=str(folder))
-    done = subprocess.run(["klayout", "-zz", "-rd", f"out={gds}", "-r", str(ROOT / "cells" / cell / f"{cell}.rb")],
+    done = subprocess.run(["klayout", "-zz", "-rd", f"out={gds}", "-r", str(cells / cell / f"{cell}.rb")],
                           cwd=folder, env=environment, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     assert done.returncode == 0 and gds.is_file(), done.stdout + done.stderr
     layout = db.Layout()

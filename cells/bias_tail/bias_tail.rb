@@ -261,11 +261,12 @@ row.cut_block(1, head.center.x, head.top + 0.15, 2, 1)
 row.rect("Metal2", head.center.x - 0.25, E2_Y - 0.2, head.center.x + 0.25, head.top + 0.3)
 row.rect("Metal2", head.center.x - 0.25, E2_Y - 0.2, d["XQ2"]["E"].left + 0.2, E2_Y + 0.2)
 
-# c3, tapped off the RF to RC3 join and down beside the stack
+# c3, tapped off the RF to RC3 join and down beside the stack. The drop is 0.4 um wide,
+# which leaves the 0.22 um of M1.e to kb's riser.
 head = chains["XRC3"].first["high"]
 drop = stack_right + 0.42
-row.rect("Metal1", head.right - 0.1, head.bottom, drop + 0.22, head.bottom + 0.6)
-row.rect("Metal1", drop - 0.22, C3_Y - 0.15, drop + 0.22, head.bottom + 0.6)
+row.rect("Metal1", head.right - 0.1, head.bottom, drop + 0.2, head.bottom + 0.6)
+row.rect("Metal1", drop - 0.2, C3_Y - 0.15, drop + 0.2, head.bottom + 0.6)
 row.via1(drop, C3_Y)
 row.wire("Metal2", drop, C3_Y, QB_X + 0.2, C3_Y, 0.3)
 row.via1(QB_X, C3_Y)

@@ -81,7 +81,8 @@ DROP_Y = 13.9
 EMITTER_VIA_Y = 14.3
 CT_Y = 17.9
 BS_Y = 19.2
-BAR = [19.88, 21.13]
+# RTC's bar keeps the 0.24 um of Mn.e below the heads' Metal2 at HEAD_Y
+BAR = [19.85, 21.10]
 HEAD_Y = 21.9
 TE_Y = [22.7, 23.95]
 TC_Y = [24.3, 25.55]

@@ -22,7 +22,7 @@ Run the tests, rebuild the cells and sign off (this is what CI runs):
 
     make test
 
-The second command runs the unit tests, rebuilds every finished cell from its macro, and ends in `signoff run signoff/ecl.toml`. The LEF views in lef/ are committed, and signoff's rebuilt check compares them with the ones just built. After a change to a cell, `make views` rebuilds them into lef/ for the commit.
+The second command runs the unit tests, rebuilds every finished cell from its macro, tests the space beside wide metal lines (see Known issues), and ends in `signoff run signoff/ecl.toml`. The LEF views in lef/ are committed, and signoff's rebuilt check compares them with the ones just built. After a change to a cell, `make views` rebuilds them into lef/ for the commit.
 
 ## Commands
 
@@ -33,9 +33,14 @@ The second command runs the unit tests, rebuilds every finished cell from its ma
 | `python3 -m ithaca headroom CELL` | writes the headroom table of a cell's datasheet from the DC bench runs of the last signoff run |
 | `python3 -m ithaca.measure start\|load [FOLDER]` | the figures of a bias_tail start-up or load run, which signoff calls after each run of those benches |
 | `python3 -m ithaca.loop DECK` | the bias_tail loop bench: breaks the loop in the netlist that signoff hands it, runs DECK and prints the phase margin and unity-gain frequency |
+| `python3 -m ithaca.spacing GDS ...` | tests M1.e, M1.f, Mn.e and Mn.f, with the kit's values, in each cell and in every pair of them side by side and across both rails, in every flip, and fails on any place that breaks one |
 | `python3 -m ithaca.mirror CELL [FOLDER]` | compares every device of a DC bench run with its twin in the mirrored state, which signoff calls after each run of the ecl_latch_noef, ecl_latch_ef and ecl_xor2 DC benches |
 
 `sim`, `sof`, `sens` and `lib` are not built yet.
+
+## Known issues
+
+signoff's drc and abutment checks run the kit's KLayout deck, whose M1.e and Mn.e tests (SG13G2 Open Source Layout Rules, sections 5.16 and 5.17) use KLayout's default shielding. Under it, two lines that are both wider than the rule's width are not found when they stand too close, while a thin line too close to a wide one is. The deck tests M1.f and Mn.f the same way. Until the deck finds such places, `make test` runs `python3 -m ithaca.spacing` on the built cells before signoff, and any place that it reports fails CI.
 
 ## Layout of the repository
 
