@@ -1,7 +1,7 @@
 CI budget
 =========
 
-CI rebuilds every finished cell, runs the unit tests and runs ``signoff run signoff/ecl.toml`` whole. The whole run must end within 60 minutes on a machine of two cores, and the stage table below must sum to 45 minutes at most, which leaves room for a slower machine. Every limit in the benches is a count (cycles, points, samples), never a time, so a stage's time follows from the count of its runs and the time of one run.
+CI rebuilds every finished cell, runs the unit tests, tests the space beside wide metal lines in the built cells (``make spacing``) and runs ``signoff run signoff/ecl.toml`` whole. The whole run must end within 60 minutes on a machine of two cores, and the stage table below must sum to 45 minutes at most, which leaves room for a slower machine. Every limit in the benches is a count (cycles, points, samples), never a time, so a stage's time follows from the count of its runs and the time of one run.
 
 Unit run
 --------
@@ -40,3 +40,5 @@ The times are those that ``.ci/run`` printed on a clean clone of main at commit 
      -
 
 The ecl_xor2 transient under mismatch and its logic are the largest additions since the three-cell table. Liberty, the routed block and the divider studies are not built yet, so their stages are still missing from the table (pending ``ithaca:budget:ci_time``).
+
+The spacing stage came after the run of the table. It took 4 s in the ``.ci/run`` of commit 4c320b2 on a clean clone, with the machine's eight cores free to it and not pinned, for four cells and their 192 junctions. Its 61 unit tests are part of the unit stage.
