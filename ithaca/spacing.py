@@ -10,9 +10,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ithaca import lef
+
 RULE_FILE = Path("ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json")
-METALS = {"Metal1": 8, "Metal2": 10, "Metal3": 30, "Metal4": 50, "Metal5": 67}
-BOUNDARY = (189, 4)
+
+# the top metals have rules of their own
+METALS = {name: number for name, number in lef.METALS if not name.startswith("Top")}
 
 FLIPS = ("R0", "MY")
 
@@ -84,21 +87,6 @@ def read_rules(path):
     return rules
 
 
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SpacingError(f"{path}: no such file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise SpacingError(f"{path}: {error}") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise SpacingError(f"{path}: {len(tops)} top cells, expected one")
-    return layout
-
-
 def metals(layout, cell=None):
     """Each metal layer of a cell, flattened and merged, in dbu of 1 nm."""
     if abs(layout.dbu - 0.001) > 1e-9:
@@ -158,16 +146,17 @@ class Cell:
 
 
 def read_cell(path):
-    layout = read_layout(path)
-    top = layout.top_cell()
-    index = layout.find_layer(*BOUNDARY)
-    box = db.Box() if index is None else top.bbox_per_layer(index)
-    if box.empty():
-        raise SpacingError(f"{path}: {top.name} has no prBoundary")
+    """The cell that a GDS is named after, as build/gds/CELL.gds is."""
+    path = Path(path)
+    try:
+        layout, top = lef.read_cell(str(path), path.stem)
+        box = lef.outline(layout, top, path)
+    except (FileNotFoundError, lef.LefError) as error:
+        raise SpacingError(str(error)) from None
     if box.left != 0 or box.bottom != 0:
         corner = f"({box.left / 1000}, {box.bottom / 1000})"
         raise SpacingError(f"{path}: {top.name}'s prBoundary starts at {corner}, not at the origin")
-    return Cell(top.name, metals(layout), box.width(), box.height())
+    return Cell(top.name, metals(layout, top), box.width(), box.height())
 
 
 def flipped(cell, flip, row):

@@ -172,15 +172,13 @@ def junction_count(count):
 
 # GDS input
 
-def write_gds(path, boundary=(0, 0, 10.0, HEIGHT), extra_top=False):
+def write_gds(path, boundary=(0, 0, 10.0, HEIGHT), name="sample"):
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("sample")
+    top = layout.create_cell(name)
     top.shapes(layout.layer(8, 0)).insert(db.DBox(1.0, 1.0, 2.0, 3.0))
     if boundary:
-        top.shapes(layout.layer(*spacing.BOUNDARY)).insert(db.DBox(*boundary))
-    if extra_top:
-        layout.create_cell("other").shapes(layout.layer(8, 0)).insert(db.DBox(0, 0, 1.0, 1.0))
+        top.shapes(layout.layer(189, 4)).insert(db.DBox(*boundary))
     layout.write(str(path))
     return path
 
@@ -192,11 +190,11 @@ def test_cell_reads_its_boundary(tmp_path):
 
 
 @pytest.mark.parametrize("kind, message", [
-    ("missing", "no such file"),
-    ("garbled", "sample.gds"),
+    ("missing", "no such GDS file"),
+    ("garbled", "sample.gds: cannot read the layout"),
     ("no boundary", "has no prBoundary"),
     ("moved boundary", "not at the origin"),
-    ("two tops", "2 top cells"),
+    ("named otherwise", "has no cell sample"),
 ])
 def test_bad_gds_fails(tmp_path, kind, message):
     path = tmp_path / "sample.gds"
@@ -206,8 +204,8 @@ def test_bad_gds_fails(tmp_path, kind, message):
         write_gds(path, boundary=None)
     elif kind == "moved boundary":
         write_gds(path, boundary=(0.5, 0, 10.5, HEIGHT))
-    elif kind == "two tops":
-        write_gds(path, extra_top=True)
+    elif kind == "named otherwise":
+        write_gds(path, name="other")
     with pytest.raises(SpacingError, match=message):
         read_cell(path)
 
